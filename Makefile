@@ -14,7 +14,7 @@ STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/st
 NETLISTS := netlist/slice.sp netlist/pair16.sp netlist/pair32.sp netlist/bench16.sp \
             netlist/onepair.sp netlist/sacrbl.sp
 
-.PHONY: all netlist stimulus rtl generated-check unit-tests signoff test read blocks clean
+.PHONY: all netlist stimulus rtl layout generated-check unit-tests signoff test read blocks clean
 
 all: netlist stimulus rtl
 
@@ -36,6 +36,22 @@ generated-check:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 build/generated/stim/leakage_stim.sp
 	diff -r build/generated/netlist netlist
 	diff -r build/generated/stim benches/stim
+
+# ------------------------------------------------------------ layout
+# Each script draws one cell from the kit's device generators and writes
+# build/layout/CELL.mag and CELL.gds; later cells place the earlier ones.
+MAGIC        ?= magic
+PDK_ROOT     ?= /opt/pdk
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := bitcell tile sense_amp reference rvss_switch slice
+
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null \
+	        > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	    test -f build/layout/$$cell.gds || { echo "layout: $$cell.gds not written"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------ logic
 rtl: build/march.vvp

@@ -28,7 +28,7 @@ Cblr   RBL_R 0 35f
 * slice reading the left column, share switches held off, both RVSS lines
 * lifted and every wordline low
 Xslice 0 0 0 0 0 0 0 0 VDD VDD VDD VDD RBL_L RBL_R RVSS_L RVSS_R VDD VDD
-+ VDD 0 0 VDD SAE 0 Q VDD 0 slice
++ VDD 0 0 VDD SAE 0 Q VDD VDD VDD VDD 0 slice
 .ic v(xslice.xl0.q)=0 v(xslice.xl0.qb)={vdd} v(xslice.xr0.q)=0 v(xslice.xr0.qb)={vdd}
 + v(xslice.xl1.q)=0 v(xslice.xl1.qb)={vdd} v(xslice.xr1.q)=0 v(xslice.xr1.qb)={vdd}
 + v(xslice.xl2.q)=0 v(xslice.xl2.qb)={vdd} v(xslice.xr2.q)=0 v(xslice.xr2.qb)={vdd}

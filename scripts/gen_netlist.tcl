@@ -55,21 +55,25 @@ proc wrap {words} {
 
 # ------------------------------------------------------------ slice
 # The drawn unit: sense amplifier, reference, both RVSS switches and a tile of
-# two columns by four rows.
+# two columns by four rows. Each of the four groups has its own supply port,
+# so the supply current of each can still be read once the slice is drawn.
+set slice_ports [concat [ports WWL 4] [ports RWL 4] \
+    WBL_L WBLB_L WBL_R WBLB_R RBL_L RBL_R RVSS_L RVSS_R REF_EN_L REF_EN_R \
+    LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE Q VDD_SA VDD_REF VDD_SW VDD_TILE VSS]
+
 proc slice_netlist {} {
+    global slice_ports
     set text [header slice.sp "sense amplifier, reference, switches, 2x4 cells"]
     append text "\n"
-    append text [wrap [concat .subckt slice [ports WWL 4] [ports RWL 4] \
-        WBL_L WBLB_L WBL_R WBLB_R RBL_L RBL_R RVSS_L RVSS_R REF_EN_L REF_EN_R \
-        LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE Q VDD VSS]]
+    append text [wrap [concat .subckt slice $slice_ports]]
     append text "\n\n"
-    append text "XSA   RBL_L RBL_R SAE SIDE Q VDD VSS sense_amp\n"
-    append text "XREF  RBL_L RBL_R LFT_EN RGT_EN C_SHARE PRE_B VDD VSS reference\n"
-    append text "XSWL  REF_EN_L RVSS_L VDD VSS rvss_switch\n"
-    append text "XSWR  REF_EN_R RVSS_R VDD VSS rvss_switch\n\n"
+    append text "XSA   RBL_L RBL_R SAE SIDE Q VDD_SA VSS sense_amp\n"
+    append text "XREF  RBL_L RBL_R LFT_EN RGT_EN C_SHARE PRE_B VDD_REF VSS reference\n"
+    append text "XSWL  REF_EN_L RVSS_L VDD_SW VSS rvss_switch\n"
+    append text "XSWR  REF_EN_R RVSS_R VDD_SW VSS rvss_switch\n\n"
     for {set row 0} {$row < 4} {incr row} {
-        append text "XL$row WWL$row RWL$row WBL_L WBLB_L RBL_L RVSS_L VDD VSS bitcell\n"
-        append text "XR$row WWL$row RWL$row WBL_R WBLB_R RBL_R RVSS_R VDD VSS bitcell\n"
+        append text "XL$row WWL$row RWL$row WBL_L WBLB_L RBL_L RVSS_L VDD_TILE VSS bitcell\n"
+        append text "XR$row WWL$row RWL$row WBL_R WBLB_R RBL_R RVSS_R VDD_TILE VSS bitcell\n"
     }
     append text "\n.ends slice\n"
     return $text
@@ -89,7 +93,7 @@ proc pair_netlist {name rows extra_rows} {
     append text "\n\n* slice and remaining rows\n"
     append text [wrap [concat XSL [ports WWL 4] [ports RWL 4] \
         WBL_L WBLB_L WBL_R WBLB_R RBL_L RBL_R RVSS_L RVSS_R REF_EN_L REF_EN_R \
-        LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE Q VDD VSS slice]]
+        LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE Q VDD VDD VDD VDD VSS slice]]
     append text "\n"
     for {set row 4} {$row < $rows} {incr row} {
         append text "XL$row WWL$row RWL$row WBL_L WBLB_L RBL_L RVSS_L VDD VSS bitcell\n"
