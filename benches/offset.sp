@@ -1,7 +1,11 @@
-* offset bench: sense amplifier input offset of the slice
+* offset bench: sense amplifier input offset of the slice, floating bitlines
 * ---------------------------------------------------------------------------
 * offset.sp    sense amplifier input offset by binary search
 * ---------------------------------------------------------------------------
+
+.include $ROOT/netlist/slice.sp
+.include $ROOT/netlist/column_load.sp
+.include $ROOT/cells/precharge.sp
 
 * supplies
 Vdd    VDD 0 {vdd}
@@ -9,23 +13,30 @@ Vbench VB  0 {vdd}
 .csparam vh={vdd/2}
 .csparam vref={vdd-0.12}
 
-* sense enable
-Vsae   SAE_IN 0 PULSE(0 {vdd} 0.3n 100p 100p 5n 10n)
-XBSAE  SAE_IN 0 0 VB VB SAE sky130_fd_sc_hd__buf_2
-
-* bitlines at the reference level
-* The search sets the two sources with alter between runs, INL at vref + d/2
-* and INR at vref - d/2.
+* ---------------------------------------------------------------------------
+* bitlines
+* ---------------------------------------------------------------------------
+* Each RBL is charged through a bench switch to vref + d/2 (left) or
+* vref - d/2 (right) and released 0.6 ns before SAE, so the input pair's
+* kick-back lands on floating bitlines of the array's capacitance. The search
+* sets the two sources with alter between runs.
 Vbll   BLL_SRC 0 DC {vdd-0.12}
 Vblr   BLR_SRC 0 DC {vdd-0.12}
-Rbll   BLL_SRC RBL_L 10k
-Rblr   BLR_SRC RBL_R 10k
-Cbll   RBL_L 0 35f
-Cblr   RBL_R 0 35f
+Vrel   REL 0 PULSE({vdd} 0 0.4n 50p 50p 10n 20n)
+Sbll   BLL_SRC RBL_L REL 0 release
+Sblr   BLR_SRC RBL_R REL 0 release
+.model release sw vt={vdd/2} vh=0.1 ron=1k roff=1e13
 
-.include $ROOT/netlist/slice.sp
+* precharge held off, and the rows of the column outside the tile
+XPRE   RBL_L RBL_R VDD VDD precharge
+XLOAD  RBL_L RBL_R VDD VDD VDD VDD RVSS_L RVSS_R VDD VSS column_load
+Vground VSS 0 0
 
-* slice reading the left column, share switches held off, both RVSS lines
+* sense enable
+Vsae   SAE_IN 0 PULSE(0 {vdd} 0.9n 100p 100p 5n 10n)
+XBSAE  SAE_IN 0 0 VB VB SAE sky130_fd_sc_hd__buf_2
+
+* slice reading the right column, share switches held off, both RVSS lines
 * lifted and every wordline low
 Xslice 0 0 0 0 0 0 0 0 VDD VDD VDD VDD RBL_L RBL_R RVSS_L RVSS_R VDD VDD
 + VDD 0 0 VDD SAE 0 Q VDD VDD VDD VDD 0 slice
@@ -33,11 +44,12 @@ Xslice 0 0 0 0 0 0 0 0 VDD VDD VDD VDD RBL_L RBL_R RVSS_L RVSS_R VDD VDD
 + v(xslice.xl1.q)=0 v(xslice.xl1.qb)={vdd} v(xslice.xr1.q)=0 v(xslice.xr1.qb)={vdd}
 + v(xslice.xl2.q)=0 v(xslice.xl2.qb)={vdd} v(xslice.xr2.q)=0 v(xslice.xr2.qb)={vdd}
 + v(xslice.xl3.q)=0 v(xslice.xl3.qb)={vdd} v(xslice.xr3.q)=0 v(xslice.xr3.qb)={vdd}
++ v(xslice.xsa.qi)=0 v(xslice.xsa.qbi)={vdd}
 Cq     Q 0 20f
 XBQ    Q 0 0 VDD VDD QOUT sky130_fd_sc_hd__buf_2
 
-.tran 5p 3n
-.save v(Q) v(xslice.xsa.dl) v(xslice.xsa.dr)
+.tran 5p 5n
+.save v(Q) v(xslice.xsa.dl) v(xslice.xsa.dr) v(RBL_L) v(RBL_R)
 
 .control
 * Search state lives in the constant plot, since every tran opens a new plot.
@@ -57,8 +69,8 @@ while pass < 2
   let vright = $&vref - dlimit/2
   alter vbll dc = $&vleft
   alter vblr dc = $&vright
-  tran 5p 3n
-  meas tran qpositive find v(Q) at=2.9n
+  tran 5p 5n
+  meas tran qpositive find v(Q) at=4.9n
   if qpositive > $&vh
     let const.undecided = undecided + 1
   end
@@ -66,28 +78,29 @@ while pass < 2
   let vright = $&vref + dlimit/2
   alter vbll dc = $&vleft
   alter vblr dc = $&vright
-  tran 5p 3n
-  meas tran qnegative find v(Q) at=2.9n
+  tran 5p 5n
+  meas tran qnegative find v(Q) at=4.9n
   if qnegative < $&vh
     let const.undecided = undecided + 1
   end
 
   * Q is 1 while d lies below the offset
   * The upper end sits 0.2 mV past the range, so that no step lands on d = 0,
-  * where a mismatch-free latch has no reason to resolve.
+  * where a mismatch-free latch has no reason to resolve. Ten steps leave
+  * 0.1 mV, and the 4 ns after SAE let the drawn latch resolve the smallest.
   let const.low = -dlimit
   let const.high = dlimit + 0.0002
   let const.step = 0
-  while step < 11
+  while step < 10
     let const.dmid = (low + high)/2
     let vleft = $&vref + dmid/2
     let vright = $&vref - dmid/2
     alter vbll dc = $&vleft
     alter vblr dc = $&vright
-    tran 5p 3n
-    meas tran qend  find v(Q) at=2.9n
-    meas tran dlend find v(xslice.xsa.dl) at=2.9n
-    meas tran drend find v(xslice.xsa.dr) at=2.9n
+    tran 5p 5n
+    meas tran qend  find v(Q) at=4.9n
+    meas tran dlend find v(xslice.xsa.dl) at=4.9n
+    meas tran drend find v(xslice.xsa.dr) at=4.9n
 
     * a decision leaves exactly one of DL and DR high, and Q with DR
     if abs(dlend - drend) < $&vh
