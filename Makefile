@@ -6,17 +6,18 @@ TCLSH    ?= tclsh
 IVERILOG ?= iverilog
 CONFIG   := signoff/sacrbl.toml
 
-# A run of the 16x16 bench slice holds about 3.3 GB, so six at a time fit
-# in the machine's memory.
-JOBS     ?= 6
+# Parallel runs follow the machine: one a core, and no more than the free
+# memory holds at about 3.5 GB for each run of the 16x16 bench slice.
+JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.5 * 1024 * 1024)); \
+                if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/stim/leakage_stim.sp
 NETLISTS := netlist/slice.sp netlist/pair16.sp netlist/pair32.sp netlist/bench16.sp \
             netlist/onepair.sp netlist/sacrbl.sp
 
-.PHONY: all netlist stimulus rtl layout generated-check unit-tests signoff test read blocks clean
+.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests signoff test read blocks clean
 
-all: netlist stimulus rtl
+all: netlist stimulus rtl layout
 
 # ------------------------------------------------------------ generated sources
 netlist:
@@ -53,6 +54,13 @@ layout:
 	    test -f build/layout/$$cell.gds || { echo "layout: $$cell.gds not written"; exit 1; }; \
 	done
 
+# Picture of the drawn slice for the documents, metal 3 and above hidden
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYERS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/slice.gds $(LAYERS) doc/figures/slice_layout.png 360
+
 # ------------------------------------------------------------ logic
 rtl: build/march.vvp
 
@@ -71,9 +79,18 @@ build/march_ctrl_tb.vvp: tb/march_ctrl_tb.sv rtl/march_ctrl.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ tb/march_ctrl_tb.sv rtl/march_ctrl.sv
 
-# the main job: one read of the whole circuit at typical
+# The main job: one read of the whole circuit at typical. signoff sim exits
+# non-zero when a row misses, so the target judges the run by its figures
+# line and lists the missed rows itself; make test stays the gate.
 read: all
-	signoff sim $(CONFIG) read --corner tt
+	@mkdir -p build
+	@signoff sim $(CONFIG) read --corner tt --out build/read 2>&1 | tee build/read.log; \
+	    grep -q '^read tt: errors=[0-9]' build/read.log || { echo "read: the read bench did not run to its figures"; exit 1; }; \
+	    if grep -q ', missed ' build/read.log; then \
+	        echo; echo "Rows missed at tt (listed in signoff/pending):"; grep ', missed ' build/read.log; \
+	    else \
+	        echo; echo "Every row of the read bench is met at tt."; \
+	    fi
 
 signoff: all
 	@status=0; for config in signoff/*.toml; do \
@@ -83,6 +100,16 @@ signoff: all
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: generated-check unit-tests signoff
+
+# Corner crossings outside CI: the read bench and the offset bench at the
+# supply and temperature crossings and with the wire scaled against the
+# transistors. The record in doc/crossings.md is written from the run.
+CROSSINGS := ff_1v62_hot,ss_1v98_cold,fs_1v62_hot,sf_1v62_cold,tt_1v62,tt_1v98,ff_hot_heavy_wire,ss_cold_light_wire
+
+crossings: all
+	@signoff sim benches/crossings/crossings.toml read offset --corner $(CROSSINGS) --samples 0 \
+	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+	$(TCLSH) scripts/record_crossings.tcl build/crossings.log build/crossings/spec/values.csv doc/crossings.md
 
 # block benches outside CI, one corner at a time: make blocks CORNER=ss_cold
 CORNER ?= tt

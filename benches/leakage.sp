@@ -10,6 +10,7 @@
 .include $ROOT/benches/stim/leakage_stim.sp
 
 .param vb={vdd}
+.param wire_scale=1
 .param tidle=1u
 .csparam tfrom={tcycles+tidle-100n}
 .csparam tto={tcycles+tidle}
@@ -36,11 +37,50 @@ XLQ7 Q7 VSS VSS VB VB QB7 sky130_fd_sc_hd__buf_2
 .tran 1n {tcycles+tidle}
 
 .control
-save i(vmacro)
+save i(vmacro) v(vdd) v(xdut.vdd_latch) v(xdut.vdd_dec) v(xdut.vdd_ctl) v(xdut.vdd_pre) v(xdut.vdd_ref)
++ v(xdut.vdd_sw) v(xdut.vdd_sa) v(xdut.vdd_wd) v(xdut.vdd_array)
 run
 meas tran idle_a avg i(vmacro) from=$&tfrom to=$&tto
 let standby_na = -idle_a*1e9
 echo "standby_na = $&standby_na"
+
+* standby current of each supply group, from the drop across its 0.1 ohm meter
+let i_latch = (v(vdd) - v(xdut.vdd_latch)) / 0.1
+let i_decoder = (v(vdd) - v(xdut.vdd_dec)) / 0.1
+let i_control = (v(vdd) - v(xdut.vdd_ctl)) / 0.1
+let i_precharge = (v(vdd) - v(xdut.vdd_pre)) / 0.1
+let i_reference = (v(vdd) - v(xdut.vdd_ref)) / 0.1
+let i_switch = (v(vdd) - v(xdut.vdd_sw)) / 0.1
+let i_sense = (v(vdd) - v(xdut.vdd_sa)) / 0.1
+let i_write = (v(vdd) - v(xdut.vdd_wd)) / 0.1
+let i_array = (v(vdd) - v(xdut.vdd_array)) / 0.1
+meas tran latch_a avg i_latch from=$&tfrom to=$&tto
+meas tran decoder_a avg i_decoder from=$&tfrom to=$&tto
+meas tran control_a avg i_control from=$&tfrom to=$&tto
+meas tran precharge_a avg i_precharge from=$&tfrom to=$&tto
+meas tran reference_a avg i_reference from=$&tfrom to=$&tto
+meas tran switch_a avg i_switch from=$&tfrom to=$&tto
+meas tran sense_a avg i_sense from=$&tfrom to=$&tto
+meas tran write_a avg i_write from=$&tfrom to=$&tto
+meas tran array_a avg i_array from=$&tfrom to=$&tto
+let standby_latch_na = latch_a*1e9
+let standby_decoder_na = decoder_a*1e9
+let standby_control_na = control_a*1e9
+let standby_precharge_na = precharge_a*1e9
+let standby_reference_na = reference_a*1e9
+let standby_switch_na = switch_a*1e9
+let standby_sense_na = sense_a*1e9
+let standby_write_na = write_a*1e9
+let standby_array_na = array_a*1e9
+echo "standby_latch_na = $&standby_latch_na"
+echo "standby_decoder_na = $&standby_decoder_na"
+echo "standby_control_na = $&standby_control_na"
+echo "standby_precharge_na = $&standby_precharge_na"
+echo "standby_reference_na = $&standby_reference_na"
+echo "standby_switch_na = $&standby_switch_na"
+echo "standby_sense_na = $&standby_sense_na"
+echo "standby_write_na = $&standby_write_na"
+echo "standby_array_na = $&standby_array_na"
 .endc
 
 .end

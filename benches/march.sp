@@ -9,6 +9,7 @@
 .include $ROOT/netlist/window16_init.sp
 
 .param vb={vdd}
+.param wire_scale=1
 .csparam vh={vdd/2}
 
 * ---------------------------------------------------------------- supplies

@@ -10,6 +10,7 @@
 * supplies
 Vdd    VDD 0 {vdd}
 Vbench VB  0 {vdd}
+.param wire_scale=1
 .csparam vh={vdd/2}
 .csparam vref={vdd-0.12}
 

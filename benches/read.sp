@@ -10,6 +10,7 @@
 .include $ROOT/benches/stim/read_stim.sp
 
 .param vb={vdd}
+.param wire_scale=1
 
 * supplies: macro and bench
 Vmacro VDD VSS {vdd}
@@ -31,19 +32,36 @@ XLQ6 Q6 VSS VSS VB VB QB6 sky130_fd_sc_hd__buf_2
 XLQ7 Q7 VSS VSS VB VB QB7 sky130_fd_sc_hd__buf_2
 
 .options klu
-.tran 200p {tstop}
+.tran 200p {tstop} 0 1n
 
 .control
 save v(vdd) v(clk) v(xdut.sae) i(vmacro)
++ v(xdut.vdd_latch) v(xdut.vdd_dec) v(xdut.vdd_ctl) v(xdut.vdd_pre) v(xdut.vdd_ref)
++ v(xdut.vdd_sw) v(xdut.vdd_sa) v(xdut.vdd_wd) v(xdut.vdd_array)
++ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl9)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.xp0.rbl_l) v(xdut.xp0.rbl_r) v(xdut.xp1.rbl_l) v(xdut.xp1.rbl_r)
 + v(xdut.xp2.rbl_l) v(xdut.xp2.rbl_r) v(xdut.xp3.rbl_l) v(xdut.xp3.rbl_r)
 + v(xdut.xp4.rbl_l) v(xdut.xp4.rbl_r) v(xdut.xp5.rbl_l) v(xdut.xp5.rbl_r)
 + v(xdut.xp6.rbl_l) v(xdut.xp6.rbl_r) v(xdut.xp7.rbl_l) v(xdut.xp7.rbl_r)
 run
+
+* supply current of each block group, from the drop across its 0.1 ohm meter
+let i_latch = (v(vdd) - v(xdut.vdd_latch)) / 0.1
+let i_decoder = (v(vdd) - v(xdut.vdd_dec)) / 0.1
+let i_control = (v(vdd) - v(xdut.vdd_ctl)) / 0.1
+let i_precharge = (v(vdd) - v(xdut.vdd_pre)) / 0.1
+let i_reference = (v(vdd) - v(xdut.vdd_ref)) / 0.1
+let i_switch = (v(vdd) - v(xdut.vdd_sw)) / 0.1
+let i_sense = (v(vdd) - v(xdut.vdd_sa)) / 0.1
+let i_write = (v(vdd) - v(xdut.vdd_wd)) / 0.1
+let i_array = (v(vdd) - v(xdut.vdd_array)) / 0.1
+
 set wr_singlescale
 set wr_vecnames
 wrdata read.dat v(vdd) v(clk) v(xdut.sae) i(vmacro)
++ i_latch i_decoder i_control i_precharge i_reference i_switch i_sense i_write i_array
++ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl9)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.xp0.rbl_l) v(xdut.xp0.rbl_r) v(xdut.xp1.rbl_l) v(xdut.xp1.rbl_r)
 + v(xdut.xp2.rbl_l) v(xdut.xp2.rbl_r) v(xdut.xp3.rbl_l) v(xdut.xp3.rbl_r)

@@ -4,9 +4,30 @@
 # ---------------------------------------------------------------------------
 #
 # Usage: tclsh benches/read_check.tcl SEQUENCE BITS DATA FIGURE...
-# Figures: errors access_ns dv_read0_mv dv_read1_mv dv_min_mv energy_pj
+# Figures: errors access_ns dv_read0_mv dv_read1_mv dv_min_mv energy_pj, and
+# energy_GROUP_pj for each supply group below. energy_pj prints the split too.
 
 source [file join [file dirname [info script]] .. scripts sequence.tcl]
+
+# ------------------------------------------------------------ supply groups
+# Group name and its supply current, written by the bench from the drop
+# across the group's meter resistor in the bench top
+set supply_groups {
+    latch     i_latch
+    decoder   i_decoder
+    control   i_control
+    precharge i_precharge
+    reference i_reference
+    switch    i_switch
+    sense     i_sense
+    write     i_write
+    array     i_array
+}
+
+# The groups must account for the whole supply charge of a cycle, within the
+# rounding of the written waveforms.
+set split_tolerance_pj 0.005
+set split_tolerance_rel 0.002
 
 # ------------------------------------------------------------ waveforms
 # DATA is ngspice wrdata output with one time column and a header line.
@@ -92,6 +113,30 @@ proc crossings {name level from to} {
     return $result
 }
 
+# integral of a waveform over [from, to], trapezoidal on the written samples
+proc integral {name from to} {
+    global wave
+    set values [column $name]
+    set times $wave(time)
+    set last [expr {[llength $times] - 1}]
+    set total 0.0
+    for {set i [sample_index $from]} {$i < $last} {incr i} {
+        set t0 [lindex $times $i]
+        if {$t0 >= $to} break
+        set t1 [lindex $times [expr {$i + 1}]]
+        set a [expr {max($t0, $from)}]
+        set z [expr {min($t1, $to)}]
+        if {$z <= $a} continue
+        if {$t1 == $t0} continue
+        set v0 [lindex $values $i]
+        set slope [expr {([lindex $values [expr {$i + 1}]] - $v0) / ($t1 - $t0)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vz [expr {$v0 + $slope * ($z - $t0)}]
+        set total [expr {$total + 0.5 * ($va + $vz) * ($z - $a)}]
+    }
+    return $total
+}
+
 proc first_crossing {name level direction from to} {
     foreach crossing [crossings $name $level $from $to] {
         if {[lindex $crossing 1] == $direction} { return [lindex $crossing 0] }
@@ -100,8 +145,8 @@ proc first_crossing {name level direction from to} {
 }
 
 # ------------------------------------------------------------ figures
-proc check {sequence_path bits data_path} {
-    global wave
+proc check {sequence_path bits data_path {split 0}} {
+    global wave supply_groups split_tolerance_pj split_tolerance_rel
     set cycles [sequence::read_file $sequence_path]
     load_waveforms $data_path
     set period $sequence::period
@@ -160,25 +205,27 @@ proc check {sequence_path bits data_path} {
         }
 
         # energy of a read cycle without a write
+        # The macro's supply current is negative, each group's current
+        # positive while it draws.
         set next_edge [expr {$edge + $period}]
         if {$write eq "-" && $next_edge <= $end_time} {
-            set charge 0.0
-            set times $wave(time)
-            set current [column i(vmacro)]
-            set i [sample_index $clock]
             set stop [expr {$clock + $period}]
-            while {$i < [llength $times] - 1} {
-                set t0 [lindex $times $i]
-                set t1 [lindex $times [expr {$i + 1}]]
-                if {$t0 >= $stop} break
-                set a [expr {max($t0, $clock)}]
-                set z [expr {min($t1, $stop)}]
-                if {$z > $a} {
-                    set charge [expr {$charge - 0.5 * ([value_at i(vmacro) $a] + [value_at i(vmacro) $z]) * ($z - $a)}]
+            set total [expr {-[integral i(vmacro) $clock $stop] * $vdd * 1e12}]
+            set parts {}
+            if {$split} {
+                set sum 0.0
+                foreach {group name} $supply_groups {
+                    set part [expr {[integral $name $clock $stop] * $vdd * 1e12}]
+                    dict set parts $group $part
+                    set sum [expr {$sum + $part}]
                 }
-                incr i
+                set tolerance [expr {max($split_tolerance_pj, $split_tolerance_rel * abs($total))}]
+                if {abs($sum - $total) > $tolerance} {
+                    error [format "cycle at %.4g ns: groups add up to %.4f pJ, supply %.4f pJ" \
+                        [expr {$edge * 1e9}] $sum $total]
+                }
             }
-            lappend energy [expr {$charge * $vdd * 1e12}]
+            lappend energy [list $total $parts]
         }
     }
 
@@ -206,7 +253,13 @@ proc check {sequence_path bits data_path} {
     if {[llength $dv0] && [llength $dv1]} {
         dict set figures dv_min_mv [expr {min([dict get $figures dv_read0_mv], [dict get $figures dv_read1_mv])}]
     }
-    if {[llength $energy]} { dict set figures energy_pj [tcl::mathfunc::max {*}$energy] }
+    if {[llength $energy]} {
+        set worst [lindex [lsort -real -decreasing -index 0 $energy] 0]
+        dict set figures energy_pj [lindex $worst 0]
+        foreach {group part} [lindex $worst 1] {
+            dict set figures energy_${group}_pj $part
+        }
+    }
     return $figures
 }
 
@@ -217,12 +270,23 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 2
     }
     lassign $argv sequence_path bits data_path
-    if {[catch {check $sequence_path $bits $data_path} figures]} {
+    set wanted {}
+    foreach name [lrange $argv 3 end] {
+        set names [list $name]
+        if {$name eq "energy_pj"} {
+            foreach {group column} $supply_groups { lappend names energy_${group}_pj }
+        }
+        foreach one $names {
+            if {$one ni $wanted} { lappend wanted $one }
+        }
+    }
+    set split [expr {[llength [lsearch -all -glob $wanted energy_*_pj]] > 0}]
+    if {[catch {check $sequence_path $bits $data_path $split} figures]} {
         puts stderr "read_check: $figures"
         exit 1
     }
     set status 0
-    foreach name [lrange $argv 3 end] {
+    foreach name $wanted {
         if {![dict exists $figures $name]} {
             puts stderr "read_check: no value for $name"
             set status 1

@@ -10,6 +10,7 @@
 .include $ROOT/benches/stim/slice_read_stim.sp
 
 .param vb={vdd}
+.param wire_scale=1
 
 * supplies: macro and bench
 Vmacro VDD VSS {vdd}

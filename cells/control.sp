@@ -6,49 +6,64 @@
 * pulse and the read wordline start only after every precharge device and
 * PREDIS device has been turned off.
 
-.subckt control CLK RE WE SIDE DONE PRE_B_FAR PRE_B START CLK_B C_SHARE
+.subckt control CLK RE WE SIDE SAE WLOFF DONE PRE_B_FAR PRE_B START C_SHARE
 + RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R VDD VSS
 
 * ------------------------------------------------------------ clock
-XCK1N CLK_B CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCK1P CLK_B CLK   VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XPRBN PRE_B CLK_B VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPRBP PRE_B CLK_B VDD VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 16 precharges, 16 references and 80 um of line
-XSTAN START CLK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XSTAP START CLK_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.3  L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XCK1N CLK_B CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCK1P CLK_B CLK   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSTAN START CLK_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSTAP START CLK_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------ precharge
+* PRE_B = CLK or SAE. The precharge starts only after SAE has fallen and the
+* sense amplifiers have reset, so the channel charge that the input pairs
+* drew at SAE returns to the bitlines it came from.
+XSD1N SAD1  SAE   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P SAD1  SAE   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSD2N SAD2  SAD1  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2P SAD2  SAD1  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPON1 PBN   CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPON2 PBN   SAD2  VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPOP1 PBP   CLK   VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.252 pd=3.94 ps=2.14
+XPOP2 PBN   SAD2  PBP VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.252 as=0.487 pd=2.14 ps=3.94
+XPRBN PRE_B PBN   VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XPRBP PRE_B PBN   VDD VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 16 precharges, 16 references and 80 um of line
 
 * ------------------------------------------------------------ share pulse
-* Five long-channel stages set the pulse to about 0.3 ns at tt, enough to
-* settle the share and well clear of SAE at every corner.
-XSH1N SH1 PRE_B_FAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH1P SH1 PRE_B_FAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSH2N SH2 SH1       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH2P SH2 SH1       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSH3N SH3 SH2       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH3P SH3 SH2       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSH4N SH4 SH3       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH4P SH4 SH3       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSH5N SH5 SH4       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH5P SH5 SH4       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSHAN SHN PRE_B_FAR SHA VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
-XSHBN SHA SH5       VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
-XSHAP SHN PRE_B_FAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSHBP SHN SH5       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSHON C_SHARE SHN   VSS VSS sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XSHOP C_SHARE SHN   VDD VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* PRE_B_FAR rises slowly at the end of its line, so it is squared by two
+* inverters first, and three long-channel stages then set the pulse to about
+* 0.3 ns at tt and 0.45 ns at ss_cold, where the share settles in 0.25 ns.
+* The pulse so ends well ahead of SAE at every corner.
+XSQ1N PFB PRE_B_FAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSQ1P PFB PRE_B_FAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSQ2N PF  PFB       VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSQ2P PF  PFB       VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XSH1N SH1 PF        VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH1P SH1 PF        VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSH2N SH2 SH1       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH2P SH2 SH1       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSH3N SH3 SH2       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH3P SH3 SH2       VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSHAN SHN PF        SHA VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.252 pd=3.94 ps=2.14
+XSHBN SHA SH3       VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.252 as=0.487 pd=2.14 ps=3.94
+XSHAP SHN PF        VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XSHBP SHN SH3       VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XSHON C_SHARE SHN   VSS VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XSHOP C_SHARE SHN   VDD VDD sky130_fd_pr__pfet_01v8 W=8.0  L=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ full swing within 0.1 ns on the drawn line and the share gates
 
 * ------------------------------------------------------------ read wordline enable
-* The read wordline ends at DONE, which fires SAE, so a read-1 bitline stops
-* discharging at the decision.
-XDBN  DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDBP  DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The read wordline ends at WLOFF, a decoder delay ahead of SAE, so a read-1
+* bitline stops discharging before the decision.
+XWOBN WLOFFB WLOFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XWOBP WLOFFB WLOFF VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XRW1P RWN PRE_B_FAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRW2P RWN RE        VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRW3P RWN DONEB     VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRW3P RWN WLOFFB    VDD VDD sky130_fd_pr__pfet_01v8 W=1.5  L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ends the wordline
 XRW1N RWN PRE_B_FAR RW1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56
 XRW2N RW1 RE        RW2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.189 pd=1.56 ps=1.56
-XRW3N RW2 DONEB     VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.365 pd=1.56 ps=3.10
-XRWON RWL_EN RWN    VSS VSS sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XRW3N RW2 WLOFFB    VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.365 pd=1.56 ps=3.10
+XRWON RWL_EN RWN    VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XRWOP RWL_EN RWN    VDD VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ------------------------------------------------------------ write pulse
@@ -108,17 +123,17 @@ XLL1P RLN RGT_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244
 XLL2P RLN RE     VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XLL1N RLN RGT_EN RL1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
 XLL2N RL1 RE     VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
-XLL3N RLB RLN    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLL3P RLB RLN    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLL4N REF_EN_L RLB VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 switch predrivers and line
-XLL4P REF_EN_L RLB VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLL3N RLB RLN    VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XLL3P RLB RLN    VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XLL4N REF_EN_L RLB VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 switch predrivers and line
+XLL4P REF_EN_L RLB VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLR1P RRN LFT_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XLR2P RRN RE     VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XLR1N RRN LFT_EN RR1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
 XLR2N RR1 RE     VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
-XLR3N RRB RRN    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLR3P RRB RRN    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLR4N REF_EN_R RRB VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLR4P REF_EN_R RRB VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR3N RRB RRN    VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XLR3P RRB RRN    VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XLR4N REF_EN_R RRB VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR4P REF_EN_R RRB VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends control

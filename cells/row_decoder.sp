@@ -26,12 +26,12 @@ XAIP  A    AB   VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.244 as=0
 XAIN  A    AB   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * enable gate
-XEP1  PB   EN   VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=4.0  L=0.15 ad=0.600 as=1.160 pd=8.30 ps=8.58
-XEP2  PB   A    VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=1.0  L=0.15 ad=0.150 as=0.290 pd=2.30 ps=2.58
-XEN1  PB   EN   S2   VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 ad=1.160 as=0.600 pd=8.58 ps=8.30 $ EN arrives last, so it sits next to the output
-XEN2  S2   A    VSS  VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 ad=0.600 as=1.160 pd=8.30 ps=8.58
-XDP   P    PB   VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=14.0 L=0.15 ad=4.060 as=4.060 pd=28.58 ps=28.58 $ eight row gates and 26 um of wire, hvt to cut leakage
-XDN   P    PB   VSS  VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XEP1  PB   EN   VDD  VDD sky130_fd_pr__pfet_01v8     W=2.0  L=0.15 ad=0.300 as=0.580 pd=4.30 ps=4.58 $ on in standby, so regular Vt for a fast wordline end
+XEP2  PB   A    VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.98 ps=2.26
+XEN1  PB   EN   S2   VSS sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.30 $ EN arrives last, so it sits next to the output
+XEN2  S2   A    VSS  VSS sky130_fd_pr__nfet_01v8 W=1.5  L=0.15 ad=0.225 as=0.435 pd=3.30 ps=3.58
+XDP   P    PB   VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=5.0  L=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58 $ eight row gates and 26 um of wire, hvt to cut leakage
+XDN   P    PB   VSS  VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 .ends row_decoder_pre2
 
 * ===========================================================================
@@ -52,12 +52,12 @@ XDN   P    PB   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122
 * row gate and wordline driver
 * ===========================================================================
 .subckt row_decoder_row P Q WL VDD VSS
-XGP1  WLB  P    VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=3.0  L=0.15 ad=0.450 as=0.870 pd=6.30 ps=6.58
+XGP1  WLB  P    VDD  VDD sky130_fd_pr__pfet_01v8     W=1.5  L=0.15 ad=0.225 as=0.435 pd=3.30 ps=3.58 $ on in standby, so regular Vt for a fast wordline end
 XGP2  WLB  Q    VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.98 ps=2.26 $ Q is static, only P needs a fast rise
-XGN1  WLB  P    S1   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.870 as=0.450 pd=6.58 ps=6.30
-XGN2  S1   Q    VSS  VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.450 as=0.870 pd=6.30 ps=6.58
-XDP   WL   WLB  VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=12.0 L=0.15 ad=3.480 as=3.480 pd=24.58 ps=24.58 $ 60 fF write wordline at ss_cold, hvt to cut leakage
-XDN   WL   WLB  VSS  VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XGN1  WLB  P    S1   VSS sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.290 as=0.150 pd=2.58 ps=2.30
+XGN2  S1   Q    VSS  VSS sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.150 as=0.290 pd=2.30 ps=2.58
+XDP   WL   WLB  VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=6.0  L=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58 $ 60 fF write wordline at ss_cold, hvt to cut leakage
+XDN   WL   WLB  VSS  VSS sky130_fd_pr__nfet_01v8 W=2.5  L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends row_decoder_row
 
 * ===========================================================================

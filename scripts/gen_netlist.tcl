@@ -8,19 +8,46 @@
 set out_dir [expr {$argc > 0 ? [lindex $argv 0] : "netlist"}]
 file mkdir $out_dir
 
-# ------------------------------------------------------------ wire estimates
-# Per cell pitch, from the 2.4 um by 3.2 um cell. Column lines include their
-# coupling to the static lines beside them.
-set column_wire_ff   0.55
-set wordline_wire_ff 0.50
-set rbl_wbl_couple_ff 0.05
-set control_wire_ff  1.0   ;# per pair, 4.8 um of line
-set stub_wire_ff     5.0
-set q_wire_ff        20.0
+# ------------------------------------------------------------ wire loads
+# Per cell, from the extracted 2x4 tile (5.205 by 1.27 um cell): column lines
+# per row, wordlines per column. The tile's own wire is in the slice's
+# extraction, so the lumped loads count only the cells outside it. RBL lies
+# between static lines and couples only to WBLB, by 0.009 fF a row.
+# Every lumped wire load is scaled by the parameter wire_scale (1 unless a
+# corner crossing sets it), so the passives can be set against the
+# transistors.
+array set column_wire_ff {RBL 0.39 WBL 0.31 WBLB 0.35 RVSS 0.43}
+set rbl_wblb_couple_ff  0.009
+set rwl_wire_ff         1.36
+set wwl_wire_ff         1.66
+set tile_rows           4
+set control_wire_ff     2.2   ;# per pair, 10.4 um of line
+set stub_wire_ff        5.0
+set q_wire_ff           20.0
+set latch_clock_wire_ff 1.0   ;# per latch, 5 um of line
 
 # bitcell diffusion on each column line (from cells/bitcell.sp)
-set rbl_ad 0.080 ; set rbl_pd 1.39
-set wbl_ad 0.061 ; set wbl_pd 1.13
+set rbl_ad 0.0609 ; set rbl_pd 0.71
+set wbl_ad 0.1428 ; set wbl_pd 1.10
+
+# ------------------------------------------------------------ supply groups
+# The top feeds each block group from VDD through its own meter resistor, so
+# the benches can read the group's share of the supply current from the drop
+# across it. Zero-volt sources in these places stopped the operating point
+# (dynamic gmin stepping failed at tt), so each meter is a 0.1 ohm resistor.
+set supply_meter_ohm 0.1
+set supply_groups {
+    latch     RLATCH  VDD_LATCH
+    decoder   RDEC    VDD_DEC
+    control   RCTL    VDD_CTL
+    precharge RPRE    VDD_PRE
+    reference RREF    VDD_REF
+    switch    RSW     VDD_SW
+    sense     RSA     VDD_SA
+    write     RWD     VDD_WD
+    array     RARRAY  VDD_ARRAY
+}
+set pair_supplies {VDD_PRE VDD_REF VDD_SW VDD_SA VDD_WD VDD_ARRAY}
 
 proc header {name description} {
     set rule [string repeat - 75]
@@ -28,6 +55,24 @@ proc header {name description} {
 }
 
 proc fmt {value} { return [format %.4g $value] }
+
+# a lumped wire capacitor of value fF, scaled for the crossings
+proc wire_cap {name a b value} {
+    return "$name $a $b {[fmt $value]f*wire_scale}\n"
+}
+
+# column wire of rows cells on each line of both columns
+proc column_wire {rows} {
+    global column_wire_ff rbl_wblb_couple_ff
+    set text ""
+    foreach side {L R} {
+        foreach line {RBL WBL WBLB RVSS} {
+            append text [wire_cap CW${line}_$side ${line}_$side VSS [expr {$rows * $column_wire_ff($line)}]]
+        }
+        append text [wire_cap CK$side RBL_$side WBLB_$side [expr {$rows * $rbl_wblb_couple_ff}]]
+    }
+    return $text
+}
 
 proc ports {prefix count} {
     set result {}
@@ -79,53 +124,69 @@ proc slice_netlist {} {
     return $text
 }
 
+# The slice with its leaf cells, the schematic that its layout is matched
+# against
+proc slice_schematic_netlist {} {
+    set text [header slice_cells.sp "slice with its leaf cells, for LVS"]
+    append text "\n"
+    foreach cell {bitcell sense_amp reference rvss_switch} {
+        append text ".include ../cells/$cell.sp\n"
+    }
+    append text ".include slice.sp\n"
+    return $text
+}
+
+# Junctions and leakage of rows cells on both columns: one read stack and one
+# pass gate on each line, rows times as wide, held off with the stack's data
+# device on.
+proc held_off_rows {rows supply} {
+    global rbl_ad rbl_pd wbl_ad wbl_pd
+    set w [fmt [expr {0.42 * $rows}]]
+    set ad [fmt [expr {$rbl_ad * $rows}]]
+    set pd [fmt [expr {$rbl_pd * $rows}]]
+    set wad [fmt [expr {$wbl_ad * $rows}]]
+    set wpd [fmt [expr {$wbl_pd * $rows}]]
+    set text ""
+    foreach side {L R} {
+        append text "XLA$side RBL_$side VSS LS$side VSS sky130_fd_pr__nfet_01v8 W=$w L=0.15 ad=$ad as=$ad pd=$pd ps=$pd\n"
+        append text "XLD$side LS$side $supply RVSS_$side VSS sky130_fd_pr__nfet_01v8 W=$w L=0.15 ad=$ad as=$ad pd=$pd ps=$pd\n"
+        append text "XLT$side WBL_$side VSS VSS VSS sky130_fd_pr__nfet_01v8 W=$w L=0.15 ad=$wad as=$wad pd=$wpd ps=$wpd\n"
+        append text "XLB$side WBLB_$side VSS VSS VSS sky130_fd_pr__nfet_01v8 W=$w L=0.15 ad=$wad as=$wad pd=$wpd ps=$wpd\n"
+    }
+    return $text
+}
+
 # ------------------------------------------------------------ column pair
 # rows cells in each column, and lumped loads standing for extra_rows more.
 proc pair_netlist {name rows extra_rows} {
-    global column_wire_ff rbl_wbl_couple_ff rbl_ad rbl_pd wbl_ad wbl_pd
+    global pair_supplies tile_rows
     set text [header $name.sp "column pair, $rows rows"]
     if {$extra_rows > 0} {
         set text [header $name.sp "column pair, $rows rows, $extra_rows lumped"]
     }
     append text "\n"
     append text [wrap [concat .subckt $name [ports WWL $rows] [ports RWL $rows] \
-        REF_EN_L REF_EN_R LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE WSIDE WEN D Q VDD VSS]]
+        REF_EN_L REF_EN_R LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE WSIDE WEN D Q $pair_supplies VSS]]
     append text "\n\n* slice and remaining rows\n"
     append text [wrap [concat XSL [ports WWL 4] [ports RWL 4] \
         WBL_L WBLB_L WBL_R WBLB_R RBL_L RBL_R RVSS_L RVSS_R REF_EN_L REF_EN_R \
-        LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE Q VDD VDD VDD VDD VSS slice]]
+        LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE Q VDD_SA VDD_REF VDD_SW VDD_ARRAY VSS slice]]
     append text "\n"
     for {set row 4} {$row < $rows} {incr row} {
-        append text "XL$row WWL$row RWL$row WBL_L WBLB_L RBL_L RVSS_L VDD VSS bitcell\n"
-        append text "XR$row WWL$row RWL$row WBL_R WBLB_R RBL_R RVSS_R VDD VSS bitcell\n"
+        append text "XL$row WWL$row RWL$row WBL_L WBLB_L RBL_L RVSS_L VDD_ARRAY VSS bitcell\n"
+        append text "XR$row WWL$row RWL$row WBL_R WBLB_R RBL_R RVSS_R VDD_ARRAY VSS bitcell\n"
     }
     append text "\n* periphery\n"
-    append text "XPRE RBL_L RBL_R PRE_B VDD precharge\n"
-    append text "XWD  D WSIDE WEN WBL_L WBLB_L WBL_R WBLB_R VDD VSS write_driver\n"
+    append text "XPRE RBL_L RBL_R PRE_B VDD_PRE precharge\n"
+    append text "XWD  D WSIDE WEN WBL_L WBLB_L WBL_R WBLB_R VDD_WD VSS write_driver\n"
 
-    set total [expr {$rows + $extra_rows}]
-    append text "\n* column wire, $total cell pitches\n"
-    foreach side {L R} {
-        foreach line [list RBL_$side WBL_$side WBLB_$side RVSS_$side] {
-            append text "CW$line $line VSS [fmt [expr {$total * $column_wire_ff}]]f\n"
-        }
-        append text "CK$side RBL_$side WBL_$side [fmt [expr {$total * $rbl_wbl_couple_ff}]]f\n"
-    }
+    set outside [expr {$rows + $extra_rows - $tile_rows}]
+    append text "\n* column wire of the $outside rows outside the tile\n"
+    append text [column_wire $outside]
 
     if {$extra_rows > 0} {
-        set w_stack [fmt [expr {0.42 * $extra_rows}]]
-        set ad [fmt [expr {$rbl_ad * $extra_rows}]]
-        set pd [fmt [expr {$rbl_pd * $extra_rows}]]
-        set w_pass [fmt [expr {0.42 * $extra_rows}]]
-        set wad [fmt [expr {$wbl_ad * $extra_rows}]]
-        set wpd [fmt [expr {$wbl_pd * $extra_rows}]]
         append text "\n* $extra_rows more rows: one held-off read stack and pass gate, $extra_rows times as wide\n"
-        foreach side {L R} {
-            append text "XLA$side RBL_$side VSS LS$side VSS sky130_fd_pr__nfet_01v8 W=$w_stack L=0.15 ad=$ad as=$ad pd=$pd ps=$pd\n"
-            append text "XLD$side LS$side VDD RVSS_$side VSS sky130_fd_pr__nfet_01v8 W=$w_stack L=0.15 ad=$ad as=$ad pd=$pd ps=$pd\n"
-            append text "XLT$side WBL_$side VSS VSS VSS sky130_fd_pr__nfet_01v8 W=$w_pass L=0.15 ad=$wad as=$wad pd=$wpd ps=$wpd\n"
-            append text "XLB$side WBLB_$side VSS VSS VSS sky130_fd_pr__nfet_01v8 W=$w_pass L=0.15 ad=$wad as=$wad pd=$wpd ps=$wpd\n"
-        }
+        append text [held_off_rows $extra_rows VDD_ARRAY]
     }
     append text "\n.ends $name\n"
     return $text
@@ -135,42 +196,55 @@ proc pair_netlist {name rows extra_rows} {
 # pairs column pairs of rows cells; wordlines carry extra_columns more columns
 # as lumped gate loads. bits is the word width seen at the pins.
 proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_rows 0}} {
-    global wordline_wire_ff control_wire_ff stub_wire_ff q_wire_ff
+    global rwl_wire_ff wwl_wire_ff tile_rows control_wire_ff stub_wire_ff q_wire_ff
+    global supply_groups pair_supplies
+    global latch_clock_wire_ff supply_meter_ohm
     set text [header $name.sp $description]
     append text "\n"
     append text [wrap [concat .subckt $name CLK RE WE [ports RA 6] [ports WA 6] \
         [ports D $pairs] [ports Q $pairs] VDD VSS]]
-    append text "\n\n* input latches\n"
-    foreach pin [concat RE WE [ports RA 6] [ports WA 6] [ports D $pairs]] {
-        append text "XI$pin $pin CLK ${pin}_Q VDD VSS input_latch\n"
+    append text "\n\n* supply of each block group\n"
+    foreach {group meter net} $supply_groups {
+        append text "[format %-7s $meter] VDD [format %-9s $net] $supply_meter_ohm\n"
     }
-    append text "\n* side for the output steering, held from the rising edge to the next\n"
-    append text "XISIDE LFT_EN CLK_B SIDE_S VDD VSS input_latch\n"
+    append text "\n* latch clock, one pair for every input latch, LCLKD taken from LCLKB\n"
+    append text "XLCKBP LCLKB CLK   VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8_hvt W=2.52 L=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62\n"
+    append text "XLCKBN LCLKB CLK   VSS       VSS       sky130_fd_pr__nfet_01v8     W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10\n"
+    append text "XLCKDP LCLKD LCLKB VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8_hvt W=5.04 L=0.15 ad=1.462 as=1.462 pd=10.58 ps=10.58\n"
+    append text "XLCKDN LCLKD LCLKB VSS       VSS       sky130_fd_pr__nfet_01v8     W=2.52 L=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62\n"
+    append text "\n* input latches\n"
+    set pins [concat RE WE [ports RA 6] [ports WA 6] [ports D $pairs]]
+    foreach pin $pins {
+        append text "XI$pin $pin LCLKB LCLKD ${pin}_Q VDD_LATCH VSS input_latch\n"
+    }
+    append text "\n* side for the output steering, held from the falling edge to the next\n"
+    append text "* rising edge: the clock pair swapped, so it is transparent while CLK is high\n"
+    append text "XISIDE LFT_EN LCLKD LCLKB SIDE_S VDD_LATCH VSS input_latch\n"
 
     append text "\n* control and SAE timing\n"
-    append text [wrap [list XCTL CLK RE_Q WE_Q RA0_Q DONE PRE_B PRE_B START CLK_B C_SHARE \
-        RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R VDD VSS control]]
-    append text "\nXSAE START RE_Q SAE DONE VDD VSS sae_delay\n"
+    append text [wrap [list XCTL CLK RE_Q WE_Q RA0_Q SAE WLOFF DONE PRE_B PRE_B START C_SHARE \
+        RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R VDD_CTL VSS control]]
+    append text "\nXSAE PRE_B START RE_Q WLOFF DONE SAE VDD_CTL VSS sae_delay\n"
 
     append text "\n* decoders\n"
-    append text [wrap [concat XRDEC RA1_Q RA2_Q RA3_Q RA4_Q RA5_Q RWL_EN [ports RWL 32] VDD VSS row_decoder]]
+    append text [wrap [concat XRDEC RA1_Q RA2_Q RA3_Q RA4_Q RA5_Q RWL_EN [ports RWL 32] VDD_DEC VSS row_decoder]]
     append text "\n"
-    append text [wrap [concat XWDEC WA1_Q WA2_Q WA3_Q WA4_Q WA5_Q WWL_EN [ports WWL 32] VDD VSS row_decoder]]
+    append text [wrap [concat XWDEC WA1_Q WA2_Q WA3_Q WA4_Q WA5_Q WWL_EN [ports WWL 32] VDD_DEC VSS row_decoder]]
     append text "\n\n* column pairs\n"
     for {set pair 0} {$pair < $pairs} {incr pair} {
         append text [wrap [concat XP$pair [ports WWL $rows] [ports RWL $rows] \
             REF_EN_L REF_EN_R LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE_S WA0_Q WEN D${pair}_Q \
-            Q$pair VDD VSS $pair_cell]]
+            Q$pair $pair_supplies VSS $pair_cell]]
         append text "\n"
     }
 
     set columns [expr {2 * $pairs}]
     set all_columns [expr {$columns + $extra_columns}]
-    append text "\n* wordline wire, $all_columns columns\n"
+    append text "\n* wordline wire of $all_columns columns, less those in the tiles\n"
     for {set row 0} {$row < $rows} {incr row} {
-        foreach line [list RWL$row WWL$row] {
-            append text "CW$line $line VSS [fmt [expr {$all_columns * $wordline_wire_ff}]]f\n"
-        }
+        set wired [expr {$row < $tile_rows ? $all_columns - $columns : $all_columns}]
+        append text [wire_cap CWRWL$row RWL$row VSS [expr {$wired * $rwl_wire_ff}]]
+        append text [wire_cap CWWWL$row WWL$row VSS [expr {$wired * $wwl_wire_ff}]]
     }
     if {$extra_columns > 0} {
         set w_read [fmt [expr {0.42 * $extra_columns}]]
@@ -178,7 +252,7 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
         append text "\n* $extra_columns more columns: one gate load $extra_columns times as wide on each wordline\n"
         for {set row 0} {$row < $rows} {incr row} {
             append text "XGR$row VSS RWL$row VSS VSS sky130_fd_pr__nfet_01v8 W=$w_read L=0.15 ad=0 as=0 pd=0 ps=0\n"
-            append text "XGW$row VDD WWL$row VDD VSS sky130_fd_pr__nfet_01v8 W=$w_write L=0.15 ad=0 as=0 pd=0 ps=0\n"
+            append text "XGW$row VDD_ARRAY WWL$row VDD_ARRAY VSS sky130_fd_pr__nfet_01v8 W=$w_write L=0.15 ad=0 as=0 pd=0 ps=0\n"
         }
     }
     if {$loaded_rows > $rows} {
@@ -186,21 +260,26 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
         set w_write [fmt [expr {0.84 * $all_columns}]]
         append text "\n* rows $rows to [expr {$loaded_rows - 1}] lumped: wire and one gate load for all $all_columns columns\n"
         for {set row $rows} {$row < $loaded_rows} {incr row} {
-            foreach line [list RWL$row WWL$row] {
-                append text "CW$line $line VSS [fmt [expr {$all_columns * $wordline_wire_ff}]]f\n"
-            }
+            append text [wire_cap CWRWL$row RWL$row VSS [expr {$all_columns * $rwl_wire_ff}]]
+            append text [wire_cap CWWWL$row WWL$row VSS [expr {$all_columns * $wwl_wire_ff}]]
             append text "XGR$row VSS RWL$row VSS VSS sky130_fd_pr__nfet_01v8 W=$w_read L=0.15 ad=0 as=0 pd=0 ps=0\n"
-            append text "XGW$row VDD WWL$row VDD VSS sky130_fd_pr__nfet_01v8 W=$w_write L=0.15 ad=0 as=0 pd=0 ps=0\n"
+            append text "XGW$row VDD_ARRAY WWL$row VDD_ARRAY VSS sky130_fd_pr__nfet_01v8 W=$w_write L=0.15 ad=0 as=0 pd=0 ps=0\n"
         }
     }
 
+    set latches [expr {[llength $pins] + 1}]
+    append text "\n* latch clock wire past $latches latches\n"
+    foreach line {LCLKB LCLKD} {
+        append text [wire_cap CW$line $line VSS [expr {$latches * $latch_clock_wire_ff}]]
+    }
+
     append text "\n* control line wire across $pairs pairs\n"
-    set line_ff [fmt [expr {$pairs * $control_wire_ff + $stub_wire_ff}]]
+    set line_ff [expr {$pairs * $control_wire_ff + $stub_wire_ff}]
     foreach line {PRE_B C_SHARE SAE SIDE_S LFT_EN RGT_EN REF_EN_L REF_EN_R WEN WA0_Q} {
-        append text "CW$line $line VSS ${line_ff}f\n"
+        append text [wire_cap CW$line $line VSS $line_ff]
     }
     for {set pair 0} {$pair < $pairs} {incr pair} {
-        append text "CWD$pair D${pair}_Q VSS ${stub_wire_ff}f\n"
+        append text [wire_cap CWD$pair D${pair}_Q VSS $stub_wire_ff]
         append text "CWQ$pair Q$pair VSS ${q_wire_ff}f\n"
     }
     append text "\n.ends $name\n"
@@ -211,21 +290,44 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
 # Every cell starts at 0 and every output latch at Q low. Without them the
 # operating point leaves the symmetric cells half way between the rails,
 # where they draw crowbar current and can drift across VDD/2 at any time.
+# Nets inside the slice carry the names of its extracted layout (XL0_Q,
+# XSA_QI), which are labelled in its top cell, because signoff renames
+# schematic paths only for a cell placed at a deck's top level.
 proc init_netlist {name description pairs rows} {
     set text [header ${name}_init.sp $description]
     append text "\n"
     for {set pair 0} {$pair < $pairs} {incr pair} {
         set nodes {}
         for {set row 0} {$row < $rows} {incr row} {
-            set path [expr {$row < 4 ? "xdut.xp$pair.xsl" : "xdut.xp$pair"}]
             foreach side {l r} {
-                lappend nodes "v($path.x$side$row.q)=0" "v($path.x$side$row.qb)={vdd}"
+                if {$row < 4} {
+                    set cell "xdut.xp$pair.xsl.x$side${row}_"
+                } else {
+                    set cell "xdut.xp$pair.x$side$row."
+                }
+                lappend nodes "v(${cell}q)=0" "v(${cell}qb)={vdd}"
             }
         }
-        lappend nodes "v(xdut.xp$pair.xsl.xsa.qi)=0" "v(xdut.xp$pair.xsl.xsa.qbi)={vdd}"
+        lappend nodes "v(xdut.xp$pair.xsl.xsa_qi)=0" "v(xdut.xp$pair.xsl.xsa_qbi)={vdd}"
         append text [wrap [concat .ic $nodes]]
         append text "\n"
     }
+    return $text
+}
+
+# ------------------------------------------------------------ column load
+# The rows of a 32-row column outside the 2x4 tile, for benches that hold the
+# slice alone: column wire and one held-off read stack and pass gate as wide
+# as the rows it stands for.
+proc column_load_netlist {rows} {
+    set text [header column_load.sp "rows of a column outside the tile"]
+    append text "\n"
+    append text ".subckt column_load RBL_L RBL_R WBL_L WBLB_L WBL_R WBLB_R RVSS_L RVSS_R VDD VSS\n"
+    append text "\n* column wire of the $rows rows\n"
+    append text [column_wire $rows]
+    append text "\n* $rows rows: one held-off read stack and pass gate, $rows times as wide\n"
+    append text [held_off_rows $rows VDD]
+    append text "\n.ends column_load\n"
     return $text
 }
 
@@ -247,3 +349,5 @@ write_file $out_dir/bench16_init.sp   [init_netlist bench16 "start state of the 
 write_file $out_dir/window16_init.sp  [init_netlist window16 "start state of the window bench slice" 8 4]
 write_file $out_dir/onepair_init.sp   [init_netlist onepair "start state of the one-pair top" 1 16]
 write_file $out_dir/sacrbl.sp         [top_netlist sacrbl "64x16 register file, 32x32 array" 16 pair32 32 0]
+write_file $out_dir/column_load.sp     [column_load_netlist 28]
+write_file $out_dir/slice_cells.sp      [slice_schematic_netlist]

@@ -27,7 +27,8 @@ while not iterator.at_end():
     iterator.next()
 
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = view.cellview(0).layout().top_cell().dbbox()
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)

@@ -11,19 +11,37 @@ file mkdir $work
 
 # ------------------------------------------------------------ waveform maker
 # Piecewise-linear signals sampled every 50 ps. Reads in cycles 2 and 3 with
-# edges at 20 and 30 ns; q_edges lists {time level} steps of Q.
+# edges at 20 and 30 ns; q_edges lists {time level} steps of Q. Each supply
+# group draws a constant current, which can change at 30 ns; the macro's
+# supply current is minus their sum plus current_offset. columns can reorder
+# or drop the group columns.
+set group_names {latch decoder control precharge reference switch sense write array}
+set group_columns {
+    latch i_latch decoder i_decoder control i_control precharge i_precharge
+    reference i_reference switch i_switch sense i_sense write i_write array i_array
+}
+
+# 100 uA in all, a different current in each group
+set base_currents {2e-6 4e-6 6e-6 8e-6 10e-6 12e-6 14e-6 16e-6 28e-6}
+
 proc write_case {path args} {
-    array set option {
-        q_edges {{22.0 1.8} {32.5 0}}
-        rbl_l {20 1.5 30 1.70}
-        rbl_r {20 1.65 30 1.78}
-        current -1e-4
-        end 40.5
-        garble 0
-    }
+    global group_names group_columns base_currents
+    array set option [list \
+        q_edges {{22.0 1.8} {32.5 0}} \
+        rbl_l {20 1.5 30 1.70} \
+        rbl_r {20 1.65 30 1.78} \
+        currents $base_currents \
+        later_currents {} \
+        current_offset 0 \
+        columns $group_names \
+        end 40.5 \
+        garble 0]
     array set option $args
+    if {$option(later_currents) eq ""} { set option(later_currents) $option(currents) }
     set channel [open $path w]
-    puts $channel "time v(vdd) v(clk) v(xdut.sae) i(vmacro) v(q0) v(xdut.xp0.rbl_l) v(xdut.xp0.rbl_r)"
+    set header "time v(vdd) v(clk) v(xdut.sae) i(vmacro) v(q0) v(xdut.xp0.rbl_l) v(xdut.xp0.rbl_r)"
+    foreach group $option(columns) { append header " [dict get $group_columns $group]" }
+    puts $channel $header
     set steps [expr {int(round($option(end) / 0.05))}]
     for {set i 0} {$i <= $steps} {incr i} {
         set t [expr {$i * 0.05}]
@@ -39,16 +57,25 @@ proc write_case {path args} {
         set rbl_l 1.8 ; set rbl_r 1.8
         foreach {at level} $option(rbl_l) { if {$t >= $at && $t < $at + 5} { set rbl_l $level } }
         foreach {at level} $option(rbl_r) { if {$t >= $at && $t < $at + 5} { set rbl_r $level } }
-        set line [format "%.5e 1.8 %g %g %g %g %g %g" [expr {$t * 1e-9}] $clock $sae $option(current) $q $rbl_l $rbl_r]
+        set currents [expr {$t < 30 ? $option(currents) : $option(later_currents)}]
+        set group_current [dict create]
+        set total 0.0
+        foreach group $group_names current $currents {
+            dict set group_current $group $current
+            set total [expr {$total + $current}]
+        }
+        set supply [expr {-$total + $option(current_offset)}]
+        set line [format "%.5e 1.8 %g %g %g %g %g %g" [expr {$t * 1e-9}] $clock $sae $supply $q $rbl_l $rbl_r]
+        foreach group $option(columns) { append line " [dict get $group_current $group]" }
         if {$option(garble) && $i == 100} { set line "[lindex $line 0] 1.8 x" }
         puts $channel $line
     }
     close $channel
 }
 
-proc run_checker {data} {
+proc run_checker {data {names {errors access_ns dv_read0_mv dv_read1_mv energy_pj}}} {
     global checker sequence
-    set status [catch {exec tclsh $checker $sequence 1 $data errors access_ns dv_read0_mv dv_read1_mv energy_pj 2>@1} output]
+    set status [catch {exec tclsh $checker $sequence 1 $data {*}$names 2>@1} output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
@@ -56,10 +83,15 @@ proc run_checker {data} {
     return [list $status $figures $output]
 }
 
+# energy of one 10 ns cycle at 1.8 V, in pJ, for a current in A
+proc cycle_pj {current} {
+    return [expr {$current * 10e-9 * 1.8 * 1e12}]
+}
+
 set failures 0
 proc expect {name condition} {
     global failures
-    if {[uplevel 1 [list expr $condition]]} {
+    if {![catch {uplevel 1 [list expr $condition]} result] && $result} {
         puts "pass  $name"
     } else {
         puts "FAIL  $name"
@@ -115,6 +147,65 @@ puts $channel "time v(clk)\n0 0\n1e-9 0"
 close $channel
 lassign [run_checker $work/columns.dat] status figures
 expect "a missing waveform fails" {$status != 0}
+
+# ------------------------------------------------------------ supply split
+# Each group's share of the worst cycle, against the current it was given
+write_case $work/split.dat
+lassign [run_checker $work/split.dat] status figures output
+expect "split run exits 0" {$status == 0}
+set sum 0.0
+foreach group $group_names current $base_currents {
+    expect "split: $group share" {[dict exists $figures energy_${group}_pj] && \
+        [near [dict get $figures energy_${group}_pj] [cycle_pj $current] 0.002]}
+    if {[dict exists $figures energy_${group}_pj]} {
+        set sum [expr {$sum + [dict get $figures energy_${group}_pj]}]
+    }
+}
+expect "split: the shares add up to energy_pj" {[near $sum [dict get $figures energy_pj] 0.002]}
+
+# Columns are taken by name, so their order in the file must not matter.
+write_case $work/order_groups.dat columns {array write sense switch reference precharge control decoder latch}
+lassign [run_checker $work/order_groups.dat] status figures
+expect "split: reordered columns, latch share" {[near [dict get $figures energy_latch_pj] [cycle_pj 2e-6] 0.002]}
+expect "split: reordered columns, array share" {[near [dict get $figures energy_array_pj] [cycle_pj 28e-6] 0.002]}
+
+# Two groups swapped in the circuit must show as swapped shares.
+write_case $work/swapped.dat currents {4e-6 2e-6 6e-6 8e-6 10e-6 12e-6 14e-6 16e-6 28e-6}
+lassign [run_checker $work/swapped.dat] status figures
+expect "split: swapped groups, latch share" {[near [dict get $figures energy_latch_pj] [cycle_pj 4e-6] 0.002]}
+expect "split: swapped groups, decoder share" {[near [dict get $figures energy_decoder_pj] [cycle_pj 2e-6] 0.002]}
+
+# A group drawing twice what the supply delivers, or a supply current that
+# passes no group, must fail.
+write_case $work/doubled.dat current_offset 28e-6 currents {2e-6 4e-6 6e-6 8e-6 10e-6 12e-6 14e-6 16e-6 56e-6}
+lassign [run_checker $work/doubled.dat] status figures output
+expect "split: a group twice the supply's share fails" {$status != 0}
+write_case $work/unmetered.dat current_offset -5e-6
+lassign [run_checker $work/unmetered.dat] status figures
+expect "split: supply current outside every group fails" {$status != 0}
+
+# The split is that of the worst cycle, whichever order the cycles come in.
+set heavy {30e-6 4e-6 6e-6 8e-6 10e-6 12e-6 14e-6 16e-6 20e-6}
+write_case $work/worst_first.dat currents $heavy later_currents $base_currents
+lassign [run_checker $work/worst_first.dat] status figures
+expect "split: worst cycle first, energy" {[near [dict get $figures energy_pj] [cycle_pj 120e-6] 0.01]}
+expect "split: worst cycle first, latch share" {[near [dict get $figures energy_latch_pj] [cycle_pj 30e-6] 0.01]}
+expect "split: worst cycle first, array share" {[near [dict get $figures energy_array_pj] [cycle_pj 20e-6] 0.01]}
+write_case $work/worst_last.dat currents $base_currents later_currents $heavy
+lassign [run_checker $work/worst_last.dat] status figures
+expect "split: worst cycle last, energy" {[near [dict get $figures energy_pj] [cycle_pj 120e-6] 0.01]}
+expect "split: worst cycle last, latch share" {[near [dict get $figures energy_latch_pj] [cycle_pj 30e-6] 0.01]}
+expect "split: worst cycle last, array share" {[near [dict get $figures energy_array_pj] [cycle_pj 20e-6] 0.01]}
+
+# A missing group column fails energy_pj and a lone group share, and is not
+# needed by figures without energy.
+write_case $work/no_switch.dat columns {latch decoder control precharge reference sense write array}
+lassign [run_checker $work/no_switch.dat] status figures
+expect "split: a missing group column fails energy_pj" {$status != 0}
+lassign [run_checker $work/no_switch.dat {energy_latch_pj}] status figures
+expect "split: a missing group column fails a group share" {$status != 0}
+lassign [run_checker $work/no_switch.dat {errors dv_min_mv}] status figures
+expect "split: figures without energy need no group column" {$status == 0 && [dict get $figures errors] == 0}
 
 puts "failures = $failures"
 exit [expr {$failures > 0}]

@@ -18,12 +18,14 @@ Xbi   INS  0 0 VBB VBB IN sky130_fd_sc_hd__buf_2
 Xbe   ENS  0 0 VBB VBB EN sky130_fd_sc_hd__buf_2
 
 * device under test
-Xdut  IN EN SAE DONE VDD 0 sae_delay
+* RUN, PRE_B in the macro, is the clock here too.
+Xdut  IN IN EN WLOFF DONE SAE VDD 0 sae_delay
 Csae  SAE  0 100f
 Cdone DONE 0 20f
+Cwoff WLOFF 0 5f
 
 .tran 5p 40n
-.save v(in) v(en) v(sae) v(done)
+.save v(in) v(en) v(sae) v(done) v(wloff)
 
 .control
 run
@@ -31,10 +33,12 @@ run
 * delays, first cycle
 meas tran in_sae  trig v(in) val=$&vh rise=1 targ v(sae)  val=$&vh rise=1
 meas tran in_done trig v(in) val=$&vh rise=1 targ v(done) val=$&vh rise=1
+meas tran in_wloff trig v(in) val=$&vh rise=1 targ v(wloff) val=$&vh rise=1
 meas tran sae_off trig v(in) val=$&vh fall=1 targ v(sae)  val=$&vh fall=1
 meas tran done_off trig v(in) val=$&vh fall=1 targ v(done) val=$&vh fall=1
 let in_sae_ns = in_sae*1e9
 let in_done_ns = in_done*1e9
+let in_wloff_ns = in_wloff*1e9
 let sae_off_ns = sae_off*1e9
 let done_off_ns = done_off*1e9
 
@@ -55,6 +59,7 @@ let errors = errors + (low1 gt $&vh) + (low2 gt $&vh) + (low3 gt $&vh) + (low4 g
 
 echo "in_sae_ns = $&in_sae_ns"
 echo "in_done_ns = $&in_done_ns"
+echo "in_wloff_ns = $&in_wloff_ns"
 echo "sae_off_ns = $&sae_off_ns"
 echo "done_off_ns = $&done_off_ns"
 echo "errors = $&errors"
