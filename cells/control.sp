@@ -31,10 +31,10 @@ XPRBN PRE_B PBN   VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58
 XPRBP PRE_B PBN   VDD VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 16 precharges, 16 references and 80 um of line
 
 * ------------------------------------------------------------ share pulse
-* PRE_B_FAR rises slowly at the end of its line, so it is squared by two
-* inverters first, and three long-channel stages then set the pulse to about
-* 0.3 ns at tt and 0.45 ns at ss_cold, where the share settles in 0.25 ns.
-* The pulse so ends well ahead of SAE at every corner.
+* PRE_B_FAR rises slowly at the end of its line, so two inverters square it
+* first. Three long-channel stages then set the pulse to about 0.4 ns at tt
+* and 0.55 ns at ss_cold on the drawn share line, which ends it 0.13 ns
+* (tt) to 0.3 ns (ss_cold) ahead of SAE.
 XSQ1N PFB PRE_B_FAR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSQ1P PFB PRE_B_FAR VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSQ2N PF  PFB       VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -50,7 +50,7 @@ XSHBN SHA SH3       VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.252 as=0.
 XSHAP SHN PF        VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XSHBP SHN SH3       VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XSHON C_SHARE SHN   VSS VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XSHOP C_SHARE SHN   VDD VDD sky130_fd_pr__pfet_01v8 W=8.0  L=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ full swing within 0.1 ns on the drawn line and the share gates
+XSHOP C_SHARE SHN   VDD VDD sky130_fd_pr__pfet_01v8 W=8.0  L=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ drawn share line and 32 share gates
 
 * ------------------------------------------------------------ read wordline enable
 * The read wordline ends at WLOFF, a decoder delay ahead of SAE, so a read-1
