@@ -59,7 +59,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYERS     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/slice.gds $(LAYERS) doc/figures/slice_layout.png 360
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/slice.gds $(LAYERS) doc/figures/slice_layout.png 240
 
 # ------------------------------------------------------------ logic
 rtl: build/march.vvp

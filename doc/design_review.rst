@@ -193,3 +193,120 @@ what was done about it.
        before the rising edge (at the source, before the bench buffer), with
        a side change and neighbours storing 1. The datasheet figures for
        setup and minimum CLK low time are pending with the datasheet.
+
+4 Findings on the first cut and the slice plan
+==============================================
+
+The first whole circuit and the plan for the drawn slice were reviewed
+against its waveforms, the specification and signoff's help pages. The table
+keeps each finding with its fix and the run that covers it. Figures named
+"extracted" come from signoff sim of one bench at one corner with the drawn
+slice extracted (parasitics "c"), run on 24 December 2026.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The read wordline stayed on about 0.6 ns after SAE, so a read-1
+       bitline ran to about 0 V and was restored over the whole supply.
+     - serious
+     - A read-stack replica started by PRE_B_FAR ends the wordline enable
+       (WLOFF), no earlier than three loaded stages, and SAE follows a chain
+       that stands for the decoder's stages, so the wordline is low at the
+       array when SAE rises.
+     - read bench at every corner (dv_read1, energy split), note on the read
+       wordline pulse. Extracted: @DV1@.
+   * - 12
+     - The input pair's channel charge, drawn from the floating bitlines at
+       SAE, returned after the precharge had started and lifted the bitlines
+       above VDD.
+     - serious
+     - PRE_B = CLK or SAE, so SAE falls and the sense amplifiers reset before
+       the precharge starts. The input pair was kept (finding 21).
+     - read bench energy split (precharge group 0.24 pJ at tt, extracted,
+       against 0.97 pJ before the fix on the schematic).
+   * - 13
+     - The offset bench drove each input from an ideal source, not from a
+       floating bitline.
+     - serious
+     - The offset bench charges two floating bitlines of their real
+       capacitance to the search levels and releases them 0.6 ns before SAE.
+     - offset bench (offset_sigma, offset_repeat) and slice_offset_sigma in
+       the slice configuration (4.76 mV, extracted, tt, 50 samples).
+   * - 14
+     - SAE was timed for the slowest corner, so dv_read1 was 1019 mV at tt
+       and 1288 mV at ff_hot.
+     - serious
+     - The replica of finding 11 times the wordline, and SAE follows the
+       wordline's end.
+     - dv_read1 at every corner. Extracted: @DV1@.
+   * - 15
+     - Each input latch had its own clock pair, about 0.9 pJ a read.
+     - serious
+     - One clock pair in the top (LCLKB, LCLKD) clocks every input latch.
+     - read bench energy split, latch group (1.02 pJ at tt, extracted, which
+       also holds the next cycle's data and address through the open latches).
+   * - 16
+     - The standby leakage was not split by block.
+     - serious
+     - Each block group has its own supply meter, and the leakage bench
+       prints each group's standby current.
+     - leakage bench at ff_hot (6167 nA, extracted: write drivers 2549,
+       control 1318, sense amplifiers 1161, RVSS switches 1053).
+   * - 17
+     - CI took 54 minutes and six runs held 20 GB, and a 2-core machine would
+       pass the 120-minute limit.
+     - serious
+     - Parallel runs follow the machine's cores and free memory (make's JOBS,
+       3.5 GB a run). The README names the machine that CI needs.
+     - bench minutes in section 2 and the CI run time.
+   * - 18
+     - Once the slice is extracted, a fault in a cell inside it reaches no
+       transistor row, and every read was of a row inside the tile.
+     - serious
+     - read and slice_read also read row 9, outside the tile. The layout
+       fault patches the layout script and redraws in the copy. signoff's
+       notes list the slice as extracted, not as a schematic.
+     - faults check of every CI run (two faults).
+   * - 19
+     - Extra wire on one RBL moves the offset but no row, and a probe of an
+       unlabelled net voids the run.
+     - serious
+     - Every probed or initialised inner net is labelled in the top cell, and
+       the project row offset_systematic holds the extracted slice's offset
+       within plus and minus 2 mV at tt.
+     - offset_systematic (-0.14 mV, extracted, tt) and the fault
+       rbl_left_strap_wide (-4.35 mV with the patch).
+   * - 20
+     - Model parameters not taken at the model's corner, and a comparison
+       that a wrong bitline model would still pass.
+     - serious
+     - The model's parameters come from transistor runs at each corner, and
+       a project row compares the model's dv at SAE with the transistors'.
+     - pending with the model (signoff/pending).
+   * - 21
+     - A smaller input pair against kick-back would break the offset limit.
+     - serious
+     - The input pair is kept, and SAE falls before PRE_B so that the channel
+       charge returns to the bitlines it came from.
+     - offset rows and the read bench energy split.
+   * - 22
+     - The next stages add 100 to 150 CPU minutes to CI, and a fixed job
+       count would starve a small machine.
+     - serious
+     - JOBS follows cores and memory, both faults aim at rows held at one
+       corner, and CI is budgeted at 75 minutes on eight cores.
+     - CI run time in section 2.
+
+The three moderate findings of the same review were also taken up. The slice
+has separate supply ports for the sense amplifier, the reference, the
+switches and the tile, so the energy split reads inside it. The column loads
+count only the rows outside the extracted tile, take the tile's per-cell
+capacitances, and scale by the parameter wire_scale for the crossings. The
+flow script's slow and fast libraries are pending with the flow.

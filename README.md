@@ -38,77 +38,121 @@ The macro is built from the blocks below, one SPICE subcircuit each in
 
 ## 2 Results
 
-The table gives the figures of the full CI run of `make test` on a clean
-clone (signoff run of signoff/sacrbl.toml, 24 December 2026, 48 minutes on
-eight cores). Every figure is from the schematic: every block as transistors
-with estimated junctions and wire loads, nothing drawn yet. The benches are
-named in the first column.
+The table gives the read bench's figures on the extracted slice: the sense
+amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
+their extracted capacitances, inside the 16 by 16 bench top. Each column is
+one run of `signoff sim signoff/sacrbl.toml read --corner CORNER` of
+24 December 2026 (@COMMIT@). The march row and the mismatch row come from
+the full CI run named below the table.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| write_read errors (read) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, ns (read) | 5.0 max | 1.87 | 2.55 | 1.51 | 2.15 | 2.33 |
-| dv_read0, mV (read) | 60 min | 115 | 96 | 119 | 90 | 103 |
-| dv_read1, mV (read) | 60 min | 1019 | 759 | 1288 | 565 | 1169 |
-| march errors (march, window top) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read energy, pJ (read) | 4.0 max | 6.93 | | | | |
-| offset sigma, mV, 50 samples (offset) | 8 max | 5.61 | | | | |
-| mismatch read errors, 50 samples (slice_read) | 0 | | 0 | | | |
-| reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
-| standby leakage, nA, stretch (leakage) | 150 max | | | 5731 | | |
+@RESULTS@
 
-The verdict of that run is SIGNOFF OPEN. The read energy misses its limit
-and stands in `signoff/pending` with the note on read energy in doc/notes/.
-The model, logic and flow rows have no bench yet and are pending too.
+@CIRUN@
+
+The read energy misses its limit and stands in `signoff/pending`, with its
+three recorded attempts in the note on read energy in doc/notes/. The same
+note gives the split of the worst read cycle over the block groups. The
+model, logic and flow rows have no bench yet and are pending too.
 
 ## 3 Commands
 
-The main job, a read of the whole circuit at the typical corner, printing its
-figures:
+The main job, a read of the whole circuit at the typical corner, prints its
+figures and then the rows that it misses, if any. It ends with status 0
+whenever the simulation ran to its figures:
 
     make read
 
 The tests (generated files against their generators, the measurement's own
 tests, the controller testbench, and `signoff run` on each configuration in
-`signoff/`, followed by the list of open items):
+`signoff/`, followed by the list of open items) are the gate:
 
     make test
+
+| Target | Result |
+|---|---|
+| `make layout` | draws the slice and its blocks with Magic into build/layout/ |
+| `make layout-plot` | the picture of the slice in doc/figures/ (KLayout through $PYTHON_EXE) |
+| `make crossings` | the read and offset benches at the crossing corners, recorded in doc/crossings.md (outside CI, about 40 minutes on eight cores) |
+| `make blocks` | the block benches in benches/blocks/ |
 
 The project needs the `signoff` command installed on the machine. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
+CI needs eight cores and 24 GB of memory. make runs as many simulations at a
+time as the free memory holds at 3.5 GB each, and never more than the
+cores. With fewer cores the march runs one after another and CI passes its
+120-minute limit.
+
 ## 4 Ports and blocks
 
 The macro's pins follow the plan: CLK, RE, RA[5:0], WE, WA[5:0], D[15:0],
-Q[15:0], VDD and VSS, with inputs captured on the rising edge of CLK. A few
-block ports were added to the plan's block table where the circuit needs them.
+Q[15:0], VDD and VSS, with inputs captured on the rising edge of CLK. Some
+block ports were added to the plan's block table where the circuit needs
+them.
 
 | Block | Added ports | Reason |
 |---|---|---|
-| sae_delay | EN, DONE | EN (the latched RE) gates SAE, DONE starts the write pulse and ends the read wordline in every cycle |
-| control | RE, WE, SIDE, DONE, PRE_B_FAR, START, CLK_B, RWL_EN, WWL_EN, WEN, REF_EN_L, REF_EN_R | PRE_B_FAR is PRE_B taken back from the far end of its line, START is the clock copy for sae_delay, CLK_B clocks the side latch |
+| sae_delay | RUN, START, EN, WLOFF, DONE | RUN (PRE_B from the far end of its line) starts the read-stack replica that ends the read wordline at WLOFF, EN (the latched RE) gates SAE, START drops SAE and DONE with the clock, DONE starts the write pulse |
+| control | RE, WE, SIDE, SAE, WLOFF, DONE, PRE_B_FAR, START, RWL_EN, WWL_EN, WEN, REF_EN_L, REF_EN_R | PRE_B = CLK or SAE, so the precharge waits for SAE to fall, and the share pulse and the read wordline start from PRE_B_FAR |
+| input_latch | CLKB, CLKD | one clock pair in the top clocks every input latch |
+| slice | VDD_SA, VDD_REF, VDD_SW, VDD_TILE | separate supplies for the drawn blocks, joined at the bench top |
 
-The output steering takes SIDE from one more input_latch, clocked by CLK_B, so
-it is transparent only while CLK is high and holds the side of the last read
-until the next rising edge. No block has a feedback amplifier or a
-self-biased circuit, so no stability or start-up figure applies.
+The output steering takes SIDE from one more input_latch, clocked by the
+inverted clock, so it is transparent only while CLK is high and holds the
+side of the last read until the next rising edge. The bench tops feed each
+block group from VDD through a 0.1 ohm meter, from whose drop the read bench
+splits its energy and the leakage bench its standby current (note on supply
+meters). No block has a feedback amplifier or a self-biased circuit, so no
+stability or start-up figure applies.
 
-## 5 Layout of the repository
+## 5 Drawn slice
+
+The slice holds one column pair's sense amplifier (StrongARM with a
+common-centroid input pair and dummies), its reference with mirrored share
+capacitors, both RVSS switches and a 2 by 4 tile of bitcells, at the pitch
+of two bitcells (10.41 um). It is drawn by the Tcl scripts in `layout/` with
+the kit's device generators, one script a block. Every port and every inner
+net that a bench probes or initialises is labelled on metal in the top cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 10.41 by 53.6 um, 558 um2 | signoff run of signoff/slice.toml |
+| DRC errors, Magic full rules and the kit's KLayout deck | 0 | same |
+| LVS against netlist/slice_cells.sp | match | same |
+| Offset sigma, 50 samples, tt | 4.76 mV (limit 8) | same, extracted |
+| Systematic offset, no mismatch, tt | @SYS@ mV (project limit plus and minus 2) | offset bench, extracted |
+
+The figure below shows the slice with metal 3 and above hidden: the tile at
+the top, then the RVSS switches, the reference and the sense amplifier.
+
+![Drawn slice](doc/figures/slice_layout.png)
+
+In every bench the slice is simulated from its extracted layout (signoff's
+parasitics "c"). The column and wordline loads of the rows and columns
+outside the tile take the per-cell capacitances of the extracted tile,
+scaled by the parameter wire_scale (1 in the benches). The read and
+slice_read benches also read row 9, outside the tile.
+
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf blocks, hand-written SPICE |
+| layout/ | Magic Tcl scripts of the drawn slice and its blocks |
 | netlist/ | upper levels, typed out by `scripts/gen_netlist.tcl` |
-| benches/ | ngspice decks, sequences and the read-bench measurement; `benches/stim/` is typed out by `scripts/gen_stimulus.tcl`; `benches/blocks/` holds the block benches |
+| benches/ | ngspice decks, sequences and the read-bench measurement; `benches/stim/` is typed out by `scripts/gen_stimulus.tcl`; `benches/blocks/` holds the block benches and `benches/crossings/` the crossing corners |
 | rtl/, tb/ | March C- controller, its d_cosim wrapper and its Icarus testbench |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and notes on design failures |
-| tests/ | tests of the project's own measurement code, and their cases |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, corner crossings, notes on design failures, figures |
+| tests/ | tests of the project's own measurement code, their cases, and the planted faults |
 
-## 6 Tools
+## 7 Tools
 
-ngspice 45 with KLU and XSPICE d_cosim, Icarus Verilog 13, Tcl 8.6, GNU make
-and `signoff`. The ngspice link to Icarus carries at most 32 bits a port, so
+ngspice 45 with KLU and XSPICE d_cosim, Icarus Verilog 13, Magic 8.3, Netgen 1.5,
+KLayout 0.30 with its Python module ($PYTHON_EXE), Tcl 8.6, GNU make and
+`signoff`. The ngspice link to Icarus carries at most 32 bits a port, so
 the controller wrapper has one input port and two output ports, which the
 deck sees as one list of nodes.

@@ -9,3 +9,7 @@ Fix: both clocked stages take their phases from the local pair CLKB and CLKD,
 so the keeper closes only after the input stage has opened. Setup fell to
 91 ps, and to 151 ps once the PMOS devices were moved to pfet_01v8_hvt
 (latch bench, schematic, ss_cold).
+
+The local pair in each latch was later replaced by one clock pair in the
+top that clocks every input latch (second attempt of the note on read
+energy). The latch bench gives the present setup and hold times.
