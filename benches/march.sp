@@ -122,7 +122,7 @@ Aec0  [ec0_d]  [EC0]  dac_out
 
 * 162 cycles from start, with a few to spare
 .options klu
-.tran 200p 1700n
+.tran 200p 1700n 0 1n
 
 .control
 save done pass fa5 fa4 fa3 fa2 fa1 fa0 ec7 ec6 ec5 ec4 ec3 ec2 ec1 ec0

@@ -146,6 +146,30 @@ and offset 2 a sample, and leakage 12. The first full CI run took 48
 minutes on eight cores, in which each march ran for about 38 minutes at
 every corner.
 
+With the extracted slice the runs were timed again as wall time of single
+signoff sim runs, one bench at one corner, with five to seven other
+simulations on the eight cores (24 December 2026):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Run
+     - Time
+     - Notes
+   * - read, 28 cycles, 16 by 16 top, extracted slice
+     - 6.5 to 7.5 min at tt, ss_cold, ff_hot and sf_hot; 9.7 min at fs_cold
+     - fs_cold passed 12 minutes with seven runs on the machine, so the
+       bench now allows 18 minutes
+   * - march, window top, extracted slice
+     - @MARCH@ at tt
+     -
+   * - leakage, 16 by 16 top, extracted slice
+     - 3.6 min at ff_hot
+     -
+
+@CITIME@
+
 3 Cases from the second review
 ==============================
 
@@ -221,7 +245,7 @@ slice extracted (parasitics "c"), run on 24 December 2026.
        that stands for the decoder's stages, so the wordline is low at the
        array when SAE rises.
      - read bench at every corner (dv_read1, energy split), note on the read
-       wordline pulse. Extracted: @DV1@.
+       wordline pulse. Extracted: dv_read1 326 mV at tt, 128 mV at ff_hot, 246 mV at fs_cold.
    * - 12
      - The input pair's channel charge, drawn from the floating bitlines at
        SAE, returned after the precharge had started and lifted the bitlines
@@ -245,7 +269,7 @@ slice extracted (parasitics "c"), run on 24 December 2026.
      - serious
      - The replica of finding 11 times the wordline, and SAE follows the
        wordline's end.
-     - dv_read1 at every corner. Extracted: @DV1@.
+     - dv_read1 at every corner. Extracted: 128 (ff_hot) to 326 mV (tt).
    * - 15
      - Each input latch had its own clock pair, about 0.9 pJ a read.
      - serious

@@ -4,8 +4,9 @@
 
 The read bench's worst read cycle at tt took 6.93 pJ in the first cut,
 against the specification's 4.0 pJ and a 3.5 pJ target. Three attempts
-brought it to 6.25 pJ (read bench, tt, schematic). The specification's row
-stays unmet. Of the 6.25 pJ, 3.15 pJ is drawn by the sense amplifiers and the
+brought it to 6.25 pJ (read bench, tt, schematic). With the slice drawn and
+extracted it takes 7.98 pJ (section 7). The specification's row stays
+unmet. Of the 6.25 pJ, 3.15 pJ is drawn by the sense amplifiers and the
 RVSS switches, whose device sizes are being drawn and were not changed here,
 and about 0.9 pJ more goes into the gates of those two blocks and of the
 reference, on the control lines that drive them. Section 6 gives what would
@@ -199,3 +200,42 @@ be met by the periphery around them. Reaching it needs changes in those cells:
 In the periphery, gating the clock of the data and write-address latches by
 the WE pin would save about 0.2 pJ in cycles that precede no write, but not
 in the worst cycle, which precedes a write.
+
+## 7 The drawn slice
+
+With the sense amplifier, reference, RVSS switches and cell tile drawn and
+extracted, and the column loads taken from the extracted tile, the share
+pulse had to be rebuilt (note on the share pulse on the drawn load), and the
+shortest read wordline was lengthened: its three guard stages now carry 1 um
+long MOS loads instead of 0.8 um, because at ff_hot the extracted wordline
+load let dv_read1 fall to 94 mV. Both changes cost energy at tt, and the
+drawn lines add their own capacitance.
+
+The worst cycle took 7.98 pJ at tt (read bench, extracted slice, signoff sim
+at tt, 24 December 2026):
+
+| Group | latch | decoder | control | precharge | reference | switch | sense | write | array |
+|---|---|---|---|---|---|---|---|---|---|
+| pJ | 1.02 | 0.48 | 2.21 | 0.26 | 0.23 | 1.32 | 2.29 | 0.16 | 0.01 |
+
+Against attempt 3 on the schematic, the control group gained 0.85 pJ (the
+8 um share driver with its squaring inverters, and the drawn PRE_B, C_SHARE
+and SAE lines of 16 slices), the sense amplifiers 0.53 pJ (the extracted
+capacitance of their internal nodes and of the steering and output) and the
+latches 0.19 pJ. The switch group is 0.08 pJ lower.
+
+Margins on the extracted slice (read bench, signoff sim of one corner each,
+24 December 2026, present circuit):
+
+| Corner | errors | access_ns | dv_read0_mv | dv_read1_mv | energy_pj |
+|---|---|---|---|---|---|
+| tt | 0 | 2.36 | 151 | 326 | 7.98 |
+| ss_cold | 0 | 3.56 | 129 | 299 | 7.32 |
+| ff_hot | 0 | 1.82 | 175 | 128 | 10.59 |
+| fs_cold | 0 | 2.84 | 135 | 246 | 6.79 |
+| sf_hot | 0 | 2.86 | 144 | 229 | 6.87 |
+
+No fourth attempt was made. Section 6 still holds: the sense amplifiers, the
+RVSS switches and the control lines into the pairs take more than the
+specification's 4.0 pJ on their own, and only a change inside those cells,
+each now drawn, can bring the row within reach.

@@ -15,5 +15,9 @@ within what was left.
 
 Fix: PRE_B_FAR is squared by two inverters before the pulse generator, the
 three delay stages take L=0.5 um, and the driver is 8 um over 4 um with a
-NAND twice as wide. The run after the fix is recorded in the note on read
-energy and in the design review.
+NAND twice as wide. C_SHARE now swings to the full supply at every corner,
+for 0.4 ns at tt and 0.57 ns at ss_cold at half supply, and ends 0.13 ns
+(tt) to 0.3 ns (ss_cold) before SAE. dv_read0 is 151 mV at tt and 129 mV
+at ss_cold (read bench, extracted slice). A first fix with a 4 um driver and
+0.35 um delay stages still peaked at 1.16 V at ss_cold, where dv_read0 was
+69 mV.
