@@ -22,13 +22,13 @@ XRC   VSS   WLON VSS  VSS sky130_fd_pr__nfet_01v8 W=1.0 L=1.0 ad=0 as=0 pd=0 ps=
 * corners, where the replica alone would end it too early.
 XM1P  M1    RUN  VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM1N  M1    RUN  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM1C  VSS   M1   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.0 ad=0 as=0 pd=0 ps=0
+XM1C  VSS   M1   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.3 ad=0 as=0 pd=0 ps=0
 XM2P  M2    M1   VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM2N  M2    M1   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM2C  VSS   M2   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.0 ad=0 as=0 pd=0 ps=0
+XM2C  VSS   M2   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.3 ad=0 as=0 pd=0 ps=0
 XM3P  MINB  M2   VDD  VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM3N  MINB  M2   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM3C  VSS   MINB VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.0 ad=0 as=0 pd=0 ps=0
+XM3C  VSS   MINB VSS  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.3 ad=0 as=0 pd=0 ps=0
 
 * ------------------------------------------------------------ wordline end
 * WLOFF = NOR(WLON, MINB). The strong pull-up puts the crossing of WLON near

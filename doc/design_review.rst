@@ -306,7 +306,7 @@ slice extracted (parasitics "c"), run on 24 December 2026.
        the project row offset_systematic holds the extracted slice's offset
        within plus and minus 2 mV at tt.
      - offset_systematic (-0.14 mV, extracted, tt) and the fault
-       rbl_left_strap_wide (-4.35 mV with the patch).
+       rbl_left_strap_wide (-6.21 mV with the patch, faults check, 24 December 2026).
    * - 20
      - Model parameters not taken at the model's corner, and a comparison
        that a wrong bitline model would still pass.

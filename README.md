@@ -42,12 +42,21 @@ The table gives the read bench's figures on the extracted slice: the sense
 amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
 their extracted capacitances, inside the 16 by 16 bench top. Each column is
 one run of `signoff sim signoff/sacrbl.toml read --corner CORNER` of
-24 December 2026 (@COMMIT@). The march row and the mismatch row come from
+24 December 2026, on the circuit of commit 244944f. The march row and the mismatch row come from
 the full CI run named below the table.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-@RESULTS@
+| write_read errors (read) | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access, ns (read) | 5.0 max | 2.36 | 3.56 | 1.82 | 2.84 | 2.86 |
+| dv_read0, mV (read) | 60 min | 151 | 129 | 175 | 135 | 144 |
+| dv_read1, mV (read) | 60 min | 326 | 299 | 128 | 246 | 229 |
+| read energy, pJ (read) | 4.0 max | 7.98 | 7.32 | 10.59 | 6.79 | 6.87 |
+| reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
+| march errors (march, window top) | 0 | @M_TT@ | @M_SS@ | @M_FF@ | @M_FS@ | @M_SF@ |
+| offset sigma, mV, 50 samples (offset) | 8 max | @OS@ | | | | |
+| mismatch read errors, 50 samples (slice_read) | 0 | | @MM@ | | | |
+| standby leakage, nA, stretch (leakage) | 150 max | | | @LEAK@ | | |
 
 @CIRUN@
 
