@@ -92,7 +92,7 @@ A run named as covering a finding exists now unless it is marked pending.
      - moderate
      - The corners are fs_cold and sf_hot. The crossings outside CI add fs at
        85 C and sf at -40 C.
-     - The corner list. Crossings: pending.
+     - The corner list, and the crossings recorded in doc/crossings.md.
    * - 10
      - Standby leakage of the 16 by 16 bench is about twice the stretch row.
      - moderate

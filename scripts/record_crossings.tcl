@@ -28,6 +28,7 @@ proc read_lines {path} {
 # ------------------------------------------------------------ signoff's lines
 set row_lines {}
 set run_failures {}
+set offset_lines {}
 foreach line [read_lines $log_path] {
     if {[regexp {^row ([a-z0-9_]+), (.*)$} $line -> row rest]} {
         lappend row_lines [list $row $rest]
@@ -35,6 +36,8 @@ foreach line [read_lines $log_path] {
         # a run's figures read "name=value, ..."; anything else is its failure
         if {![regexp {^[a-z0-9_]+=} $reason]} {
             lappend run_failures [list $bench $where $reason]
+        } elseif {$bench eq "offset" && [regexp {(?:^|, )offset_mv=([-0-9.e+]+)} $reason -> value]} {
+            lappend offset_lines [list $where $value]
         }
     }
 }
@@ -112,7 +115,17 @@ foreach row $rows {
     append text "| $row | $unit_of($row) | [join $cells { | }] |\n"
 }
 
-append text "\n## 3 Runs that failed\n\n"
+# signoff keeps no value of a row that one run failed, so the offset bench's
+# own lines give the systematic offset at each crossing.
+append text "\n## 3 Systematic offset\n\n"
+append text "The offset bench's offset_mv at each crossing, without mismatch, as the run printed it.\n\n"
+append text "| Crossing | offset_mv |\n|---|---|\n"
+foreach entry $offset_lines {
+    lassign $entry where value
+    append text "| $where | $value |\n"
+}
+
+append text "\n## 4 Runs that failed\n\n"
 if {[llength $run_failures] == 0} {
     append text "Every run gave its figures.\n"
 } else {

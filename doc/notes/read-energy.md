@@ -206,13 +206,17 @@ in the worst cycle, which precedes a write.
 With the sense amplifier, reference, RVSS switches and cell tile drawn and
 extracted, and the column loads taken from the extracted tile, the share
 pulse had to be rebuilt (note on the share pulse on the drawn load), and the
-shortest read wordline was lengthened: its three guard stages now carry 1 um
-long MOS loads instead of 0.8 um, because at ff_hot the extracted wordline
-load let dv_read1 fall to 94 mV. Both changes cost energy at tt, and the
-drawn lines add their own capacitance.
+shortest read wordline was lengthened twice. Its three guard stages carried
+0.8 um long MOS loads, with which dv_read1 fell to 94 mV at ff_hot on the
+extracted wordline load. With 1.0 um loads ff_hot gave 128 mV, but the
+crossing at ff, 1.62 V, 85 C gave 5.8 mV, because the cell current falls
+with the supply faster than the guard slows. The loads are now 1.3 um long,
+which gave 103 mV at that crossing (1.5 um gave 140 mV). The longer pulse
+costs about 0.01 pJ at tt in the precharge group, and the share pulse and
+the drawn lines cost more (below).
 
-The worst cycle took 7.98 pJ at tt (read bench, extracted slice, signoff sim
-at tt, 24 December 2026):
+The worst cycle took 7.98 pJ at tt with the 1.0 um guard loads (read bench,
+extracted slice, signoff sim at tt, 24 December 2026):
 
 | Group | latch | decoder | control | precharge | reference | switch | sense | write | array |
 |---|---|---|---|---|---|---|---|---|---|
@@ -224,8 +228,9 @@ and SAE lines of 16 slices), the sense amplifiers 0.53 pJ (the extracted
 capacitance of their internal nodes and of the steering and output) and the
 latches 0.19 pJ. The switch group is 0.08 pJ lower.
 
-Margins on the extracted slice (read bench, signoff sim of one corner each,
-24 December 2026, present circuit):
+Margins on the extracted slice with the 1.0 um guard loads (read bench,
+signoff sim of one corner each, 24 December 2026). The margins of the
+present circuit are those of the README's results table.
 
 | Corner | errors | access_ns | dv_read0_mv | dv_read1_mv | energy_pj |
 |---|---|---|---|---|---|

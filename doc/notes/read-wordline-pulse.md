@@ -31,3 +31,9 @@ the fall (read bench, 8-pair top, schematic):
 | ff_hot | 0.16 | 0.10 | 318 |
 | fs_cold | 0.29 | 0.18 | 281 |
 | sf_hot | 0.27 | 0.16 | 393 |
+
+The table is from the schematic. On the extracted slice the wordline load
+grew, and the guard stages' MOS loads were lengthened from 0.8 um to 1.3 um
+(note on read energy, section 7). The crossing at ff, 1.62 V, 85 C sets
+their length: there the cell current falls with the supply faster than the
+guard slows, and dv_read1 was 5.8 mV with 1.0 um loads.
