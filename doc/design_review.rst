@@ -162,13 +162,17 @@ simulations on the eight cores (24 December 2026):
      - fs_cold passed 12 minutes with seven runs on the machine, so the
        bench now allows 18 minutes
    * - march, window top, extracted slice
-     - @MARCH@ at tt
-     -
+     - 46 min at tt (errors 0)
+     - 51 min with the earlier 200 ps step cap; the bench now caps the
+       step at 1 ns and allows 80 minutes
    * - leakage, 16 by 16 top, extracted slice
      - 3.6 min at ff_hot
      -
 
-@CITIME@
+From these times a whole CI run needs about 460 CPU minutes, which is an
+estimate, not a measured run: about 75 minutes on eight cores with six runs
+at a time. The five marches, about 50 minutes each under load, set its
+length.
 
 3 Cases from the second review
 ==============================

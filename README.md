@@ -42,8 +42,11 @@ The table gives the read bench's figures on the extracted slice: the sense
 amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
 their extracted capacitances, inside the 16 by 16 bench top. Each column is
 one run of `signoff sim signoff/sacrbl.toml read --corner CORNER` of
-24 December 2026, on the circuit of commit 244944f. The march row and the mismatch row come from
-the full CI run named below the table.
+24 December 2026, on the circuit of commit 244944f. The present circuit
+differs only in the guard stages of the shortest read wordline (1.3 um long
+loads against 1.0 um), which raised dv_read1 at ff, 1.62 V, 85 C from 5.8
+to 102.7 mV (doc/crossings.md). The march and leakage figures are single
+runs of the same day, named in the design review.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
@@ -53,12 +56,13 @@ the full CI run named below the table.
 | dv_read1, mV (read) | 60 min | 326 | 299 | 128 | 246 | 229 |
 | read energy, pJ (read) | 4.0 max | 7.98 | 7.32 | 10.59 | 6.79 | 6.87 |
 | reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
-| march errors (march, window top) | 0 | @M_TT@ | @M_SS@ | @M_FF@ | @M_FS@ | @M_SF@ |
-| offset sigma, mV, 50 samples (offset) | 8 max | @OS@ | | | | |
-| mismatch read errors, 50 samples (slice_read) | 0 | | @MM@ | | | |
-| standby leakage, nA, stretch (leakage) | 150 max | | | @LEAK@ | | |
+| march errors (march, window top) | 0 | 0 | | | | |
+| standby leakage, nA, stretch (leakage) | 150 max | | | 6167 | | |
 
-@CIRUN@
+The march at the four other corners, offset_sigma over 50 samples at every
+corner and mismatch_errors over 50 samples at ss_cold were not run on the
+extracted slice outside CI. Each run of `make test` judges them, and its
+verdict is the record.
 
 The read energy misses its limit and stands in `signoff/pending`, with its
 three recorded attempts in the note on read energy in doc/notes/. The same
@@ -132,7 +136,7 @@ net that a bench probes or initialises is labelled on metal in the top cell.
 | DRC errors, Magic full rules and the kit's KLayout deck | 0 | same |
 | LVS against netlist/slice_cells.sp | match | same |
 | Offset sigma, 50 samples, tt | 4.76 mV (limit 8) | same, extracted |
-| Systematic offset, no mismatch, tt | @SYS@ mV (project limit plus and minus 2) | offset bench, extracted |
+| Systematic offset, no mismatch, tt | -0.14 mV (project limit plus and minus 2) | offset bench, extracted, signoff sim at tt |
 
 The figure below shows the slice with metal 3 and above hidden: the tile at
 the top, then the RVSS switches, the reference and the sense amplifier.
