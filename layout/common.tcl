@@ -251,18 +251,7 @@ proc tap {kind x1 x2 y} {
 # multi-finger device on alternate sides.
 proc mos {name model x y params} {
     global origin_x
-    set p [dict merge [sky130::${model}_defaults] {guard 0} $params]
-    set p [sky130::${model}_check $p]
-    set cell ${model}_[magic::get_gencell_hash $p]
-    if {$cell ni [cellname list allcells]} {
-        cellname create $cell
-        pushstack $cell
-        sky130::${model}_draw $p
-        property library sky130
-        property gencell $model
-        property parameters $p
-        popstack
-    }
+    lassign [generator_cell $model $params] cell p
     set w [dict get $p w]
     set l [dict get $p l]
     set nf [dict get $p nf]
@@ -368,3 +357,20 @@ proc mos_turned {name model x y params} {
     getcell $cell 90 child 0 0 parent [um [expr {$x + $origin_x + $shift}]] [um $y]
     identify $name
 }
+
+# ------------------------------------------------------------ mirrored blocks
+# A block drawn about x = 4 and moved to the centre of the slice. X gives the
+# mirror image about that line for the devices of side R.
+proc centre_block {} {
+    global width origin_x left right centre
+    set origin_x [expr {$width / 2.0 - 4.0}]
+    set left     [expr {-$origin_x}]
+    set right    [expr {$width - $origin_x}]
+    set centre   4.0
+}
+proc X {x} {
+    global side
+    return [expr {$side eq "L" ? $x : 8.0 - $x}]
+}
+proc xrect {layer x1 y1 x2 y2} {rect $layer [X $x1] $y1 [X $x2] $y2}
+proc xwire {layer width x1 y1 x2 y2} {wire $layer $width [X $x1] $y1 [X $x2] $y2}

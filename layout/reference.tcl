@@ -15,17 +15,7 @@ start_block reference
 # The block is drawn about x = 4 and moved to the centre of the slice. The
 # right half is the mirror image of the left one, so both RBLs see the same
 # share switch, capacitor and wiring.
-set origin_x [expr {$width / 2.0 - 4.0}]
-set left     [expr {-$origin_x}]
-set right    [expr {$width - $origin_x}]
-set centre   4.0
-
-proc X {x} {
-    global side
-    return [expr {$side eq "L" ? $x : 8.0 - $x}]
-}
-proc xrect {layer x1 y1 x2 y2} {rect $layer [X $x1] $y1 [X $x2] $y2}
-proc xwire {layer width x1 y1 x2 y2} {wire $layer $width [X $x1] $y1 [X $x2] $y2}
+centre_block
 
 # ------------------------------------------------------------ rails and wells
 rect m1 $left 0 $right 0.48

@@ -14,17 +14,7 @@ start_block sense_amp
 # The block hangs below y = 0, where the RBLs enter. It is drawn about x = 4
 # and moved to the centre of the slice. X gives the mirror image about that
 # line for the devices of side R.
-set origin_x [expr {$width / 2.0 - 4.0}]
-set left     [expr {-$origin_x}]
-set right    [expr {$width - $origin_x}]
-set centre   4.0
-
-proc X {x} {
-    global side
-    return [expr {$side eq "L" ? $x : 8.0 - $x}]
-}
-proc xrect {layer x1 y1 x2 y2} {rect $layer [X $x1] $y1 [X $x2] $y2}
-proc xwire {layer width x1 y1 x2 y2} {wire $layer $width [X $x1] $y1 [X $x2] $y2}
+centre_block
 
 # mcon on a generator gate pad, metal 1 down or up to a metal 2 line
 proc stub {x y_pad y_line} {
