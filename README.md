@@ -87,7 +87,7 @@ tests, the controller testbench, and `signoff run` on each configuration in
 |---|---|
 | `make layout` | draws the slice and its blocks with Magic into build/layout/ |
 | `make layout-plot` | the picture of the slice in doc/figures/ (KLayout through $PYTHON_EXE) |
-| `make crossings` | the read and offset benches at the crossing corners, recorded in doc/crossings.md (outside CI, about 40 minutes on eight cores) |
+| `make crossings` | the read and offset benches at the crossing corners, recorded in doc/crossings.md (outside CI, 27 minutes on eight cores on 24 December 2026) |
 | `make blocks` | the block benches in benches/blocks/ |
 
 The project needs the `signoff` command installed on the machine. Its last
