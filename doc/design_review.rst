@@ -249,7 +249,8 @@ slice extracted (parasitics "c"), run on 24 December 2026.
        that stands for the decoder's stages, so the wordline is low at the
        array when SAE rises.
      - read bench at every corner (dv_read1, energy split), note on the read
-       wordline pulse. Extracted: dv_read1 326 mV at tt, 128 mV at ff_hot, 246 mV at fs_cold.
+       wordline pulse. Extracted: dv_read1 442 mV at tt, 236 mV at ff_hot, 342 mV at
+       fs_cold (CI run of commit 9ea9dd7).
    * - 12
      - The input pair's channel charge, drawn from the floating bitlines at
        SAE, returned after the precharge had started and lifted the bitlines
@@ -273,7 +274,8 @@ slice extracted (parasitics "c"), run on 24 December 2026.
      - serious
      - The replica of finding 11 times the wordline, and SAE follows the
        wordline's end.
-     - dv_read1 at every corner. Extracted: 128 (ff_hot) to 326 mV (tt).
+     - dv_read1 at every corner. Extracted: 236 (ff_hot) to 442 mV (tt), CI
+       run of commit 9ea9dd7, and 102.7 mV at ff, 1.62 V, 85 C (crossings).
    * - 15
      - Each input latch had its own clock pair, about 0.9 pJ a read.
      - serious

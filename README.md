@@ -40,29 +40,26 @@ The macro is built from the blocks below, one SPICE subcircuit each in
 
 The table gives the read bench's figures on the extracted slice: the sense
 amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
-their extracted capacitances, inside the 16 by 16 bench top. Each column is
-one run of `signoff sim signoff/sacrbl.toml read --corner CORNER` of
-24 December 2026, on the circuit of commit 244944f. The present circuit
-differs only in the guard stages of the shortest read wordline (1.3 um long
-loads against 1.0 um), which raised dv_read1 at ff, 1.62 V, 85 C from 5.8
-to 102.7 mV (doc/crossings.md). The march and leakage figures are single
-runs of the same day, named in the design review.
+their extracted capacitances, inside the 16 by 16 bench top. The read rows
+come from the CI run of `make test` on a clean clone of commit 9ea9dd7
+(.ci/run, 24 December 2026). The 1.4 V, march and leakage figures are single
+runs of the same day on the circuit before the last change to the shortest read
+wordline, named in the design review.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
 | write_read errors (read) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, ns (read) | 5.0 max | 2.36 | 3.56 | 1.82 | 2.84 | 2.86 |
-| dv_read0, mV (read) | 60 min | 151 | 129 | 175 | 135 | 144 |
-| dv_read1, mV (read) | 60 min | 326 | 299 | 128 | 246 | 229 |
-| read energy, pJ (read) | 4.0 max | 7.98 | 7.32 | 10.59 | 6.79 | 6.87 |
+| read access, ns (read) | 5.0 max | 2.33 | 3.59 | 1.83 | 2.91 | 2.88 |
+| dv_read0, mV (read) | 60 min | 152 | 130 | 172 | 133 | 143 |
+| dv_read1, mV (read) | 60 min | 442 | 419 | 236 | 342 | 364 |
+| read energy, pJ (read) | 4.0 max | 7.99 | 7.37 | 10.54 | 6.84 | 6.90 |
 | reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
 | march errors (march, window top) | 0 | 0 | | | | |
 | standby leakage, nA, stretch (leakage) | 150 max | | | 6167 | | |
 
-The march at the four other corners, offset_sigma over 50 samples at every
-corner and mismatch_errors over 50 samples at ss_cold were not run on the
-extracted slice outside CI. Each run of `make test` judges them, and its
-verdict is the record.
+The march at every corner, offset_sigma over 50 samples and
+mismatch_errors over 50 samples at ss_cold are judged by the same CI run,
+whose verdict is the record.
 
 The read energy misses its limit and stands in `signoff/pending`, with its
 three recorded attempts in the note on read energy in doc/notes/. The same
