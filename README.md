@@ -42,7 +42,7 @@ The table gives the read bench's figures on the extracted slice: the sense
 amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
 their extracted capacitances, inside the 16 by 16 bench top. The read rows
 come from the CI run of `make test` on a clean clone of commit 9ea9dd7
-(.ci/run, 24 December 2026). The 1.4 V, march and leakage figures are single
+(.ci/run, 24 December 2026). The 1.4 V and leakage figures are single
 runs of the same day on the circuit before the last change to the shortest read
 wordline, named in the design review.
 
@@ -54,10 +54,10 @@ wordline, named in the design review.
 | dv_read1, mV (read) | 60 min | 442 | 419 | 236 | 342 | 364 |
 | read energy, pJ (read) | 4.0 max | 7.99 | 7.37 | 10.54 | 6.84 | 6.90 |
 | reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
-| march errors (march, window top) | 0 | 0 | | | | |
+| march errors (march, window top) | 0 | 0 | 0 | 0 | 0 | 0 |
 | standby leakage, nA, stretch (leakage) | 150 max | | | 6167 | | |
 
-The march at every corner, offset_sigma over 50 samples and
+The march rows, offset_sigma over 50 samples and
 mismatch_errors over 50 samples at ss_cold are judged by the same CI run,
 whose verdict is the record.
 
