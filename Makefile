@@ -92,12 +92,13 @@ read: all
 	        echo; echo "Every row of the read bench is met at tt."; \
 	    fi
 
+# The macro's configuration runs last, so its verdict is the last line.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	@echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
+	status=0; for config in signoff/slice.toml signoff/sacrbl.toml; do \
 	    signoff run -j $(JOBS) $$config || status=1; \
 	done; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	exit $$status
 
 test: generated-check unit-tests signoff
 

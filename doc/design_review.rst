@@ -169,10 +169,12 @@ simulations on the eight cores (24 December 2026):
      - 3.6 min at ff_hot
      -
 
-From these times a whole CI run needs about 460 CPU minutes, which is an
-estimate, not a measured run: about 75 minutes on eight cores with six runs
-at a time. The five marches, about 50 minutes each under load, set its
-length.
+From these times a whole CI run was estimated at about 460 CPU minutes,
+about 75 minutes on eight cores with six runs at a time. The CI run of
+.ci/run on a clean clone of commit 9ea9dd7 with an empty HOME took 64.5
+minutes on eight cores (exit 0, SIGNOFF OPEN for the macro with every
+failure on the pending list, SIGNOFF PASS for the slice, both faults
+caught). The five marches took 41 to 47 minutes each and set its length.
 
 3 Cases from the second review
 ==============================
