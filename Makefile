@@ -11,11 +11,12 @@ CONFIG   := signoff/sacrbl.toml
 JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.5 * 1024 * 1024)); \
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/stim/leakage_stim.sp
+STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/stim/leakage_stim.sp \
+            benches/stim/characterise_stim.sp
 NETLISTS := netlist/slice.sp netlist/pair16.sp netlist/pair32.sp netlist/bench16.sp \
             netlist/onepair.sp netlist/sacrbl.sp
 
-.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests signoff test read blocks clean
+.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks clean
 
 all: netlist stimulus rtl layout
 
@@ -27,6 +28,7 @@ stimulus:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/read.seq 8 benches/stim/read_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/slice_read.seq 1 benches/stim/slice_read_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 benches/stim/leakage_stim.sp
+	$(TCLSH) scripts/gen_stimulus.tcl benches/model/characterise.seq 1 benches/stim/characterise_stim.sp
 
 # Committed generated files must equal what their generators make now.
 generated-check:
@@ -35,6 +37,7 @@ generated-check:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/read.seq 8 build/generated/stim/read_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/slice_read.seq 1 build/generated/stim/slice_read_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 build/generated/stim/leakage_stim.sp
+	$(TCLSH) scripts/gen_stimulus.tcl benches/model/characterise.seq 1 build/generated/stim/characterise_stim.sp
 	diff -r build/generated/netlist netlist
 	diff -r build/generated/stim benches/stim
 
@@ -67,6 +70,15 @@ rtl: build/march.vvp
 build/march.vvp: rtl/march_ctrl.sv rtl/march_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/march_cosim.sv rtl/march_ctrl.sv
+
+# ------------------------------------------------------------ logic bench
+# The controller around the behavioural model, with memory faults from
+# tests/cases/logic_faults.txt. Compiled on every call, so that a patched
+# controller in a copy is built.
+logic-bench:
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -o build/logic_bench.vvp tb/logic_bench.sv rtl/march_ctrl.sv model/sacrbl_model.sv
+	vvp -n build/logic_bench.vvp +cases=tests/cases/logic_faults.txt
 
 # ------------------------------------------------------------ benches and tests
 unit-tests: build/march_ctrl_tb.vvp
