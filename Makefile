@@ -12,11 +12,11 @@ JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/stim/leakage_stim.sp \
-            benches/stim/characterise_stim.sp
+            benches/stim/characterise_stim.sp benches/stim/macro_read_stim.sp
 NETLISTS := netlist/slice.sp netlist/pair16.sp netlist/pair32.sp netlist/bench16.sp \
-            netlist/onepair.sp netlist/sacrbl.sp
+            netlist/onepair.sp netlist/sacrbl.sp netlist/sacrbl_init.sp
 
-.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks clean
+.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots clean
 
 all: netlist stimulus rtl layout
 
@@ -29,6 +29,7 @@ stimulus:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/slice_read.seq 1 benches/stim/slice_read_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 benches/stim/leakage_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/model/characterise.seq 1 benches/stim/characterise_stim.sp
+	$(TCLSH) scripts/gen_stimulus.tcl benches/macro/macro_read.seq 16 benches/stim/macro_read_stim.sp
 
 # Committed generated files must equal what their generators make now.
 generated-check:
@@ -38,6 +39,7 @@ generated-check:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/slice_read.seq 1 build/generated/stim/slice_read_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 build/generated/stim/leakage_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/model/characterise.seq 1 build/generated/stim/characterise_stim.sp
+	$(TCLSH) scripts/gen_stimulus.tcl benches/macro/macro_read.seq 16 build/generated/stim/macro_read_stim.sp
 	diff -r build/generated/netlist netlist
 	diff -r build/generated/stim benches/stim
 
@@ -123,6 +125,25 @@ crossings: all
 	@signoff sim benches/crossings/crossings.toml read offset --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(TCLSH) scripts/record_crossings.tcl build/crossings.log build/crossings/spec/values.csv doc/crossings.md
+
+# The whole macro at ss_cold outside CI, one run of about 25 minutes and
+# 8.2 GB. The commit is taken first, because the run can outlast it.
+macro-read: all
+	@mkdir -p build
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > build/macro_read.commit
+	/usr/bin/time -v -o build/macro_read.time signoff sim benches/macro/macro.toml macro_read \
+	    --corner ss_cold --out build/macro_read 2>&1 | tee build/macro_read.log
+	$(TCLSH) scripts/record_macro_read.tcl build/macro_read.log build/macro_read.time \
+	    build/macro_read.commit build/macro_read doc/macro_read.md
+
+# Datasheet figures from a sign-off run's folder, matplotlib in a venv
+SIGNOFF_OUT ?= build/signoff/sacrbl
+PLOT_VENV   := build/venv
+
+plots:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib numpy
+	$(PLOT_VENV)/bin/python scripts/plot_datasheet.py $(SIGNOFF_OUT) doc/figures
 
 # block benches outside CI, one corner at a time: make blocks CORNER=ss_cold
 CORNER ?= tt

@@ -321,7 +321,9 @@ slice extracted (parasitics "c"), run on 24 December 2026.
      - serious
      - The model's parameters come from transistor runs at each corner, and
        a project row compares the model's dv at SAE with the transistors'.
-     - pending with the model (signoff/pending).
+     - model bench at every corner: model_access and the project row
+       model_dv_agreement (single runs, 24 December 2026: access within
+       2.0 to 4.5%, dv within 4.4 to 7.5%, extracted slice).
    * - 21
      - A smaller input pair against kick-back would break the offset limit.
      - serious
@@ -332,7 +334,7 @@ slice extracted (parasitics "c"), run on 24 December 2026.
      - The next stages add 100 to 150 CPU minutes to CI, and a fixed job
        count would starve a small machine.
      - serious
-     - JOBS follows cores and memory, both faults aim at rows held at one
+     - JOBS follows cores and memory, every fault aims at a row held at one
        corner, and CI is budgeted at 75 minutes on eight cores.
      - CI run time in section 2.
 
@@ -342,3 +344,15 @@ switches and the tile, so the energy split reads inside it. The column loads
 count only the rows outside the extracted tile, take the tile's per-cell
 capacitances, and scale by the parameter wire_scale for the crossings. The
 flow script's slow and fast libraries are pending with the flow.
+
+The plan's example of a fault that moves a model figure, one SAE delay stage
+typed with half its channel length, would move SAE by a few tens of
+picoseconds. SAE now trails the read wordline's fall at the array by 0.07 ns
+(ff_hot) to 0.19 ns (ss_cold) in the model bench, and the read-1 bitline
+stops with the wordline, so no row would see it. The fault chosen instead
+takes the SAE gate from WLOFF in place of DONE, a slip between two taps of
+the same chain. It moves the model's T_SAE ahead of the wordline's fall
+(-0.21 ns at ff_hot), where the project row model_wordline_before_sae holds
+it to zero or more, and it also makes model_march fail (model bench on a
+patched copy, ff_hot, 24 December 2026).
+

@@ -351,3 +351,4 @@ write_file $out_dir/onepair_init.sp   [init_netlist onepair "start state of the 
 write_file $out_dir/sacrbl.sp         [top_netlist sacrbl "64x16 register file, 32x32 array" 16 pair32 32 0]
 write_file $out_dir/column_load.sp     [column_load_netlist 28]
 write_file $out_dir/slice_cells.sp      [slice_schematic_netlist]
+write_file $out_dir/sacrbl_init.sp    [init_netlist sacrbl "start state of the macro" 16 32]

@@ -86,6 +86,9 @@ tests, the controller testbench, and `signoff run` on each configuration in
 | `make layout-plot` | the picture of the slice in doc/figures/ (KLayout through $PYTHON_EXE) |
 | `make crossings` | the read and offset benches at the crossing corners, recorded in doc/crossings.md (outside CI, 27 minutes on eight cores on 24 December 2026) |
 | `make blocks` | the block benches in benches/blocks/ |
+| `make logic-bench` | the logic bench of the controller around the model |
+| `make macro-read` | the 32 by 32 macro read at ss_cold, recorded in doc/macro_read.md (outside CI, 25 minutes and 8.2 GB on one core) |
+| `make plots` | the datasheet figures in doc/figures/ from a sign-off run's folder (SIGNOFF_OUT, default build/signoff/sacrbl) |
 
 The project needs the `signoff` command installed on the machine. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -146,7 +149,58 @@ outside the tile take the per-cell capacitances of the extracted tile,
 scaled by the parameter wire_scale (1 in the benches). The read and
 slice_read benches also read row 9, outside the tile.
 
-## 6 Layout of the repository
+## 6 Behavioural model and self-test logic
+
+The behavioural model (`model/sacrbl_model.sv`) is real-number
+SystemVerilog with the macro's ports. Each read follows the equations below,
+with every level counted down from the precharge level, which is equal on
+both lines of a pair.
+
+| Quantity | Equation |
+|---|---|
+| Read-1 bitline drop at SAE | I_CELL x (min(T_WLOFF, T_SAE) - T_WL) / C_RBL |
+| Read-0 bitline drop at SAE | DV_ZERO |
+| Reference drop at SAE | DV_REF + K_COUPLE x read bitline drop |
+| Decision | the sign of the difference plus the pair's offset, drawn once from N(0, SIGMA_OS) with a fixed seed |
+| Access | T_SAE + TAU x ln(VDD / difference) + T_Q_RISE or T_Q_FALL |
+
+The model bench (`benches/model/model_bench.tcl`, bench model) measures
+every parameter on transistors at the corner it runs at, with the slice
+extracted. A one-pair read of row 9, outside the tile, gives the cell's read
+current (charge through its RVSS device over the wordline pulse), the
+wordline and SAE times, the read-0 droop of the first read after a write
+from 1 to 0, and the reference drop and its coupling to the read bitline.
+The bitline capacitance comes from the slope under a 4 uA test current in an
+idle cycle. The regeneration time constant and the output delays come from
+decisions at 20 mV and 200 mV on the drawn slice, and the offset sigma from
+eight mismatch copies of the slice searched in one run with a fixed seed.
+The bench then reads the slice_read sequence on transistors and on the
+model (offset 0 on both), and prints the access error and the larger of the
+two dv errors, and runs the full-array March C- (64 words, both
+backgrounds) with the project's controller on the model.
+
+The figures below are single runs of `signoff sim signoff/sacrbl.toml model`
+at each corner on 24 December 2026 (extracted slice), model against the
+transistors.
+
+| Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| access, transistors / model, ns | 1.99 / 1.93 | 3.03 / 2.92 | 1.57 / 1.54 | 2.47 / 2.38 | 2.45 / 2.34 |
+| access_error_pct (limit 15) | 3.3 | 3.5 | 2.0 | 3.6 | 4.5 |
+| dv_error_pct (project limit 25) | 5.3 | 7.5 | 4.6 | 4.4 | 4.5 |
+| march_errors, model, full array | 0 | 0 | 0 | 0 | 0 |
+| SAE after the wordline fall, ns | 0.095 | 0.19 | 0.073 | 0.135 | 0.121 |
+
+The logic bench (`tb/logic_bench.sv`, bench logic) runs the March C-
+controller around the model in Icarus over 43 cases from
+`tests/cases/logic_faults.txt`: fault-free windows, stuck-at, transition,
+coupling and address-decoder faults injected by the bench, each with its
+expected result and first failing address, and a reset test that counts
+every unknown controller output. It prints failures and unknown_outputs.
+Four of the cases expect a pass, each with its reason (a read disturb that
+March C- cannot see, and three faults outside the window).
+
+## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -154,12 +208,13 @@ slice_read benches also read row 9, outside the tile.
 | layout/ | Magic Tcl scripts of the drawn slice and its blocks |
 | netlist/ | upper levels, typed out by `scripts/gen_netlist.tcl` |
 | benches/ | ngspice decks, sequences and the read-bench measurement; `benches/stim/` is typed out by `scripts/gen_stimulus.tcl`; `benches/blocks/` holds the block benches and `benches/crossings/` the crossing corners |
-| rtl/, tb/ | March C- controller, its d_cosim wrapper and its Icarus testbench |
+| rtl/, tb/ | March C- controller, its d_cosim wrapper, its Icarus testbench and the logic bench |
+| model/ | behavioural model and its Icarus testbench |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, corner crossings, notes on design failures, figures |
 | tests/ | tests of the project's own measurement code, their cases, and the planted faults |
 
-## 7 Tools
+## 8 Tools
 
 ngspice 45 with KLU and XSPICE d_cosim, Icarus Verilog 13, Magic 8.3, Netgen 1.5,
 KLayout 0.30 with its Python module ($PYTHON_EXE), Tcl 8.6, GNU make and
