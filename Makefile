@@ -16,7 +16,7 @@ STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/st
 NETLISTS := netlist/slice.sp netlist/pair16.sp netlist/pair32.sp netlist/bench16.sp \
             netlist/onepair.sp netlist/sacrbl.sp netlist/sacrbl_init.sp
 
-.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots clean
+.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots flow clean
 
 all: netlist stimulus rtl layout
 
@@ -81,6 +81,11 @@ logic-bench:
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o build/logic_bench.vvp tb/logic_bench.sv rtl/march_ctrl.sv model/sacrbl_model.sv
 	vvp -n build/logic_bench.vvp +cases=tests/cases/logic_faults.txt
+
+# ------------------------------------------------------------ flow
+# The controller through the kit's stock OpenROAD flow, into build/flow/
+flow:
+	$(TCLSH) flow/flow.tcl
 
 # ------------------------------------------------------------ benches and tests
 unit-tests: build/march_ctrl_tb.vvp

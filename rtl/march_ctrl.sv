@@ -201,7 +201,9 @@ module march_ctrl #(
     logic mismatch;
     logic error_seen;
 
-    assign mismatch = sample_valid && (sample_q != sample_expected);
+    // Case inequality, so that an unknown Q counts as a miss in simulation;
+    // synthesis treats it as plain inequality.
+    assign mismatch = sample_valid && (sample_q !== sample_expected);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
