@@ -64,7 +64,8 @@ whose verdict is the record (offset_sigma 4.60 mV at tt, mismatch_errors 0 in al
 The read energy misses its limit and stands in `signoff/pending`, with its
 three recorded attempts in the note on read energy in doc/notes/. The same
 note gives the split of the worst read cycle over the block groups. The
-model, logic and flow rows have no bench yet and are pending too.
+model, logic and flow rows are described in section 6, and the whole
+specification is summed up in the datasheet (doc/datasheet.md).
 
 ## 3 Commands
 
