@@ -111,13 +111,17 @@ read: all
 	        echo; echo "Every row of the read bench is met at tt."; \
 	    fi
 
-# The macro's configuration runs last, so its verdict is the last line.
+# The slice's configuration runs beside the macro's on two more cores, since
+# its jobs are small; the macro's log is printed last, so its verdict is the
+# last line.
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
-	status=0; for config in signoff/slice.toml signoff/sacrbl.toml; do \
-	    signoff run -j $(JOBS) $$config || status=1; \
-	done; \
-	exit $$status
+	mkdir -p build; \
+	signoff run -j 2 signoff/slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
+	signoff run -j $(JOBS) signoff/sacrbl.toml > build/signoff_sacrbl.log 2>&1; macro_status=$$?; \
+	wait $$slice; slice_status=$$?; \
+	cat build/signoff_slice.log; echo; cat build/signoff_sacrbl.log; \
+	test $$slice_status -eq 0 && test $$macro_status -eq 0
 
 test: generated-check unit-tests signoff
 

@@ -64,20 +64,33 @@ proc deck_text {title body header_text} {
     return "* $title\n$header_text\n.include \"$env(SIGNOFF_NETLIST)\"\n[join $lines \n]\n"
 }
 
-proc run_spice {name text} {
+# A run either waits for ngspice or goes on beside it; finish_spice waits,
+# and fails on a non-zero exit or an error in the log.
+proc start_spice {name text} {
     global work
     cd $work
     set deck [file join $work $name.sp]
-    set log  [file join $work $name.log]
     write_text $deck $text
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    if {[catch {open |[list ngspice -b $deck >& [file join $work $name.log]] w} channel]} {
+        fail "cannot start ngspice on $name: $channel"
+    }
+    return $channel
+}
+
+proc finish_spice {name channel} {
+    global work
+    set log [file join $work $name.log]
+    if {[catch {close $channel} message]} { fail "ngspice stopped on $name: $message (see $log)" }
     set output [read_text $log]
-    if {$status} { fail "ngspice stopped on $name: $message (see $log)" }
     foreach pattern {{(?i)^\s*error\b} {(?i)timestep too small} {(?i)simulation\(s\) aborted}
                      {(?i)interrupted due to error} {(?i)warning\s*:\s*ic on non-existent node}} {
         if {[regexp -line -- $pattern $output line]} { fail "$name: $line (see $log)" }
     }
     return $output
+}
+
+proc run_spice {name text} {
+    return [finish_spice $name [start_spice $name $text]]
 }
 
 proc body_of {path} {
@@ -100,6 +113,14 @@ proc edge_times {edge} {
     }
     return [list $clock $sae $share $rise $fall]
 }
+
+# ============================================================ transistor read
+# The short read of the slice_read cycles needs nothing from the runs below,
+# so it runs beside them, on a thread of its own.
+set read_sequence [file join $root benches slice_read.seq]
+set body [body_of [file join $root benches slice_read.sp]]
+set body [regsub -line {^\.include \$ROOT/netlist/slice\.sp\s*$} $body {}]
+set transistor_run [start_spice transistor_read [deck_text "transistor read at $env(SIGNOFF_CORNER)" $body $header]]
 
 # ============================================================ characterise
 set sequence [file join $root benches model characterise.seq]
@@ -263,11 +284,8 @@ set sum 0.0
 foreach offset $offsets { set sum [expr {$sum + ($offset - $mean) ** 2}] }
 set sigma_os_mv [expr {sqrt($sum / ([llength $offsets] - 1))}]
 
-# ============================================================ transistor read
-set read_sequence [file join $root benches slice_read.seq]
-set body [body_of [file join $root benches slice_read.sp]]
-set body [regsub -line {^\.include \$ROOT/netlist/slice\.sp\s*$} $body {}]
-run_spice transistor_read [deck_text "transistor read at $env(SIGNOFF_CORNER)" $body $header]
+# ============================================================ transistor read, figures
+finish_spice transistor_read $transistor_run
 array unset wave
 set transistor [check $read_sequence 1 [file join $work slice_read.dat]]
 
