@@ -16,9 +16,9 @@ The run is described in the table below.
 | Item | Value |
 |---|---|
 | Corner | ss_cold (ss, 1.62 V, -40 C, res high, cap high) |
-| Ended | 2026-12-24 15:37 UTC |
-| Commit at the start | 0ecc34f with uncommitted changes |
-| Wall time | 25 min 09 s |
+| Ended | 2026-12-24 16:41 UTC |
+| Commit at the start | 731c8de |
+| Wall time | 31 min 47 s |
 | Peak memory (largest process) | 8.2 GB |
 | Exit status of signoff sim | 0 |
 | Slice | extracted layout (parasitics c), in all 16 pairs |
@@ -31,7 +31,7 @@ is wrong at the end of its cycle or Q moves outside a sense window.
 | Figure | Value |
 |---|---|
 | Read errors | 0 |
-| Read access, clock to Q (ns) | 4.976 |
+| Read access, clock to Q (ns) | 4.997 |
 | Bitline above reference at SAE, read 0, least (mV) | 85.56 |
 | Reference above bitline at SAE, read 1, least (mV) | 441.5 |
 | Energy of the worst read cycle without a write, 16 bits (pJ) | 12.05 |
