@@ -7,8 +7,10 @@ IVERILOG ?= iverilog
 CONFIG   := signoff/sacrbl.toml
 
 # Parallel runs follow the machine: one a core, and no more than the free
-# memory holds at about 3.5 GB for each run of the 16x16 bench slice.
-JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.5 * 1024 * 1024)); \
+# memory holds at 3.2 GB a run. A read of the 16x16 bench holds 3.3 GB, a
+# march 2.2 GB and the other benches well under 1 GB, and at most five reads
+# run at once, so 3.2 GB a run leaves room on a 24 GB machine.
+JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.2 * 1024 * 1024)); \
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/stim/leakage_stim.sp \

@@ -296,7 +296,7 @@ slice extracted (parasitics "c"), run on 24 December 2026.
        pass the 120-minute limit.
      - serious
      - Parallel runs follow the machine's cores and free memory (make's JOBS,
-       3.5 GB a run). The README names the machine that CI needs.
+       3.2 GB a run since reads hold 3.3 GB and marches 2.2 GB). The README names the machine that CI needs.
      - bench minutes in section 2 and the CI run time.
    * - 18
      - Once the slice is extracted, a fault in a cell inside it reaches no
