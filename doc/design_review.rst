@@ -176,6 +176,43 @@ minutes on eight cores (exit 0, SIGNOFF OPEN for the macro with every
 failure on the pending list, SIGNOFF PASS for the slice, both faults
 caught). The five marches took 41 to 47 minutes each and set its length.
 
+The model, logic and flow benches, two more faults and eight late-input
+read cycles were then added. A first CI run of those, with six runs at a
+time, was stopped after 20 minutes: only one slot was left beside the five
+marches, and the small benches queued behind it pointed to about 80
+minutes. A march holds 2.2 GB and a read 3.3 GB, so make now counts 3.2 GB
+a run and runs seven at a time on 24 GB, the slice's configuration runs
+beside the macro's on two more cores, the model bench runs its transistor
+read beside its characterisation, and the write-driver fault is caught by
+the model bench's short transistor read instead of the read bench. The CI
+run of .ci/run on a clean clone of commit 0d43274 with an empty HOME then
+took 72 minutes on eight cores (exit 0, 475 CPU minutes). Single bench
+times in that run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Run
+     - Time
+     - Notes
+   * - read, 35 cycles
+     - 11 to 17 min
+     - fs_cold slowest; the bench allows 24 minutes
+   * - march, window top
+     - 49 to 57 min
+     - sets the run's length with the reads before it
+   * - model bench, one corner
+     - about 4 min
+     - characterisation, regeneration, eight offset copies, and the
+       transistor read beside them
+   * - flow
+     - about 2.5 min
+     - two cores
+   * - faults, all four
+     - 4.7 min
+     - after the spec check
+
 3 Cases from the second review
 ==============================
 

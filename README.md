@@ -40,26 +40,33 @@ The macro is built from the blocks below, one SPICE subcircuit each in
 
 The table gives the read bench's figures on the extracted slice: the sense
 amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
-their extracted capacitances, inside the 16 by 16 bench top. The read rows
-come from the CI run of `make test` on a clean clone of commit 9ea9dd7
-(.ci/run, 24 December 2026). The 1.4 V and leakage figures are single
-runs of the same day on the circuit before the last change to the shortest read
-wordline, named in the design review.
+their extracted capacitances, inside the 16 by 16 bench top. Every figure
+comes from the CI run of `make test` on a clean clone of commit 0d43274
+(.ci/run with an empty HOME, 24 December 2026, 72 minutes on eight cores,
+exit 0). The read bench changes every input pin but RA[5] 1.0 ns before the
+edge that captures it, which sets the least dv_read0 at ss_cold, fs_cold and
+sf_hot (note on late side change margin).
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
 | write_read errors (read) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read access, ns (read) | 5.0 max | 2.33 | 3.59 | 1.83 | 2.91 | 2.88 |
-| dv_read0, mV (read) | 60 min | 152 | 130 | 172 | 133 | 143 |
-| dv_read1, mV (read) | 60 min | 442 | 419 | 236 | 342 | 364 |
-| read energy, pJ (read) | 4.0 max | 7.99 | 7.37 | 10.54 | 6.84 | 6.90 |
+| dv_read0, mV (read) | 60 min | 152 | 77 | 172 | 119 | 125 |
+| dv_read1, mV (read) | 60 min | 442 | 419 | 236 | 330 | 331 |
+| read energy, pJ (read) | 4.0 max | 8.11 | 7.37 | 10.67 | 6.84 | 6.90 |
 | reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
 | march errors (march, window top) | 0 | 0 | 0 | 0 | 0 | 0 |
-| standby leakage, nA, stretch (leakage) | 150 max | | | 6167 | | |
+| model access error, % (model) | 15 max | 3.3 | 3.5 | 2.0 | 3.6 | 4.5 |
+| model March C- errors, 64 words (model) | 0 | 0 | 0 | 0 | 0 | 0 |
+| standby leakage, nA, stretch (leakage) | 150 max | | | 6166 | | |
 
-The march rows, offset_sigma over 50 samples and
-mismatch_errors over 50 samples at ss_cold are judged by the same CI run,
-whose verdict is the record (offset_sigma 4.60 mV at tt, mismatch_errors 0 in all 50 samples).
+The same run gives offset_sigma 4.60 mV at tt over 50 samples,
+mismatch_errors 0 in all 50 samples at ss_cold, the systematic offset
+-0.14 mV, the logic bench's 0 failures and 0 unknown outputs, the
+controller's worst setup slack 0.46 ns and hold slack 0.20 ns with 0 route
+violations, and all four planted faults caught. The whole 32 by 32 macro
+reads at ss_cold without error but at 4.997 ns (doc/macro_read.md and the
+note on the macro's read access), since its control lines span 16 pairs.
 
 The read energy misses its limit and stands in `signoff/pending`, with its
 three recorded attempts in the note on read energy in doc/notes/. The same
@@ -181,9 +188,8 @@ model (offset 0 on both), and prints the access error and the larger of the
 two dv errors, and runs the full-array March C- (64 words, both
 backgrounds) with the project's controller on the model.
 
-The figures below are single runs of `signoff sim signoff/sacrbl.toml model`
-at each corner on 24 December 2026 (extracted slice), model against the
-transistors.
+The figures below come from the model bench in the CI run named in
+section 2 (extracted slice), model against the transistors.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|

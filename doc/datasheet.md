@@ -23,7 +23,7 @@ simulated from their extracted layout (capacitance only) inside the 16 by 16
 bench top, with the other blocks as schematics. signoff's tables call such a
 mix "on the schematic". The plots, except the layout, are drawn by
 scripts/plot_datasheet.py from the CI run of `make test` on a clean clone of
-commit 9ea9dd7 (extracted slice).
+commit 0d43274 (extracted slice).
 
 ## 1 Ports
 
@@ -84,7 +84,7 @@ this kit the section sf pairs fast NMOS with slow PMOS, and fs the reverse.
 
 The read access, from the rising edge of CLK to Q crossing half the supply,
 is given in the table below (read bench, extracted slice, CI run of
-`make test` on a clean clone of commit 9ea9dd7). The limit is 5.0 ns.
+`make test` on a clean clone of commit 0d43274). The limit is 5.0 ns.
 
 | Corner  | Access (ns) |
 |---------|-------------|
@@ -121,8 +121,9 @@ The late cycles also change the side and raise RE into reads of 0 beside
 cells storing 1, so the settling of the RVSS lines lies inside the 1.0 ns
 setup of RE and RA[0]. At that setup the lines are still moving when the
 precharge turns off, and a read of 0 loses margin (note on late side change
-margin in doc/notes). The least dv_read0 of section 4 comes from these
-cycles at every corner but ff_hot.
+margin in doc/notes). At ss_cold, fs_cold and sf_hot the least dv_read0 of
+section 4 comes from these cycles, and at ss_cold it is 77 mV against 130 mV
+in the bench's earlier cycles.
 
 ## 4 Read margins
 
@@ -130,23 +131,24 @@ The margin of a read is the difference between the read bitline and the
 reference bitline when SAE rises, the least over every bit and read of the
 bench. The specification asks for at least 60 mV. The five corners are given
 in the table below (read bench, extracted slice, CI run of `make test` on a
-clean clone of commit 9ea9dd7), where dv_read0 is the bitline above the
+clean clone of commit 0d43274), where dv_read0 is the bitline above the
 reference in a read of 0 and dv_read1 the reference above the bitline in a
 read of 1.
 
 | Corner  | dv_read0 (mV) | dv_read1 (mV) | Read errors |
 |---------|---------------|---------------|-------------|
 | tt      | 152 | 442 | 0 |
-| ss_cold | 130 | 419 | 0 |
+| ss_cold | 77  | 419 | 0 |
 | ff_hot  | 172 | 236 | 0 |
-| fs_cold | 133 | 342 | 0 |
-| sf_hot  | 143 | 364 | 0 |
+| fs_cold | 119 | 330 | 0 |
+| sf_hot  | 125 | 331 | 0 |
 
 ![Read margins](figures/margins.png)
 
 The corner crossings outside CI, recorded in sacrbl corner crossings
 (section 2), are given in the table below (read bench, extracted slice,
-`make crossings` of 24 December 2026). wire_scale sets the lumped column and
+`make crossings` of 24 December 2026, on the read bench before its late-input
+cycles for every pin were added). wire_scale sets the lumped column and
 wordline loads against the transistors.
 
 | Crossing           | Conditions                                       | dv_read0 (mV) | dv_read1 (mV) | Access (ns) |
@@ -161,8 +163,9 @@ wordline loads against the transistors.
 | ss_cold_light_wire | ss, 1.62 V, -40 C, R and C high, wire_scale 0.85 | 136.7 | 419.4 | 3.6 |
 
 Every crossing read without error at its own supply. At 1.4 V, a stretch
-condition, the read bench gave 0 errors at tt in a single run of 24 December
-2026 on the circuit before the last change to the shortest read wordline.
+condition, the read bench gave 0 errors at tt, with dv_read0 66.5 mV,
+dv_read1 176 mV and access 4.25 ns (CI run of `make test` on a clean clone
+of commit 0d43274).
 Among the crossings, ff at 1.62 V and 85 C gives 2 errors at 1.4 V and
 ff_hot_heavy_wire gives 11, because the shortest read wordline is too short
 for the cell current at 1.4 V there.
@@ -175,7 +178,7 @@ below. The specification limits the sigma to 8 mV untrimmed.
 
 | Figure | Value | Run |
 |--------|-------|-----|
-| Offset sigma, 50 mismatch samples, tt | 4.60 mV | offset bench, extracted slice, CI run of `make test` on a clean clone of commit 9ea9dd7 |
+| Offset sigma, 50 mismatch samples, tt | 4.60 mV | offset bench, extracted slice, CI run of `make test` on a clean clone of commit 0d43274 |
 | Offset sigma, 50 mismatch samples, tt | 4.76 mV | signoff run of signoff/slice.toml, extracted |
 | Systematic offset, no mismatch, tt | -0.14 mV (project limit plus and minus 2 mV) | offset bench, extracted, signoff sim at tt |
 | Systematic offset at the crossings | -0.24 to -0.05 mV | `make crossings`, seven of eight crossings |
@@ -195,13 +198,13 @@ write, from one rising edge to the next, in the read bench. That bench reads
 8 bits, so its figure is an 8-bit read. The specification asks for at most
 4.0 pJ at tt, which is not met. The values are given in the table below
 (read bench, extracted slice, CI run of `make test` on a clean clone of
-commit 9ea9dd7).
+commit 0d43274).
 
 | Corner  | Read energy (pJ) |
 |---------|------------------|
-| tt      | 7.99 |
+| tt      | 8.11 |
 | ss_cold | 7.37 |
-| ff_hot  | 10.54 |
+| ff_hot  | 10.67 |
 | fs_cold | 6.84 |
 | sf_hot  | 6.90 |
 
@@ -217,10 +220,10 @@ than 4 pJ.
 
 The standby current is that of the 16 by 16 bench top left idle after four
 writes, with the clock stopped low. It is a stretch row with a limit
-of 150 nA, which is not met. The figure is a single run of the leakage bench
-at ff_hot on 24 December 2026, on the circuit before the last change to the
-shortest read wordline (extracted slice). Its split by block group is given
-in the table below.
+of 150 nA, which is not met. The whole figure is 6166 nA at ff_hot in the CI run of `make test` on a clean clone of commit 0d43274 (extracted slice). Its split by block group is
+given in the table below, from a single run of the leakage bench at ff_hot
+on 24 December 2026 on the circuit before the last change to the shortest
+read wordline.
 
 | Group | Standby current at ff_hot (nA) |
 |-------|--------------------------------|
@@ -264,26 +267,31 @@ amplifier.
 ## 10 Macro read at ss_cold
 
 The whole macro netlist, 16 column pairs of 32 rows with the extracted slice
-in every pair, was read at ss_cold with signoff sim of
-benches/macro/macro.toml on 24 December 2026, from commit 0ecc34f with
-uncommitted changes (recorded in sacrbl 32 by 32 macro read at ss_cold). The sequence writes and reads both words of rows 0, 1, 9, 30 and
-31, reads 0 beside a column of 1s in rows 0 and 31, and changes the side on
-late inputs into such a read. The results are given in the table below,
-beside those of the 16 by 16 read bench at the same corner (CI run of
-`make test` on a clean clone of commit 9ea9dd7).
+in every pair, was read at ss_cold by `make macro-read` (signoff sim of
+benches/macro/macro.toml) on 24 December 2026, from commit 731c8de, as
+recorded in sacrbl 32 by 32 macro read at ss_cold. The sequence writes and
+reads both words of rows 0, 1, 9, 17, 30 and 31, reads 0 beside a column of
+1s, changes the side on late inputs into such a read, and changes RA[5] and
+WA[5] 1.0 ns before the edge in both directions. The results are given in
+the table below, beside those of the 16 by 16 read bench at the same corner
+(CI run of `make test` on a clean clone of commit 0d43274).
 
 | Figure | Macro, 16 bits | 16 by 16 read bench, 8 bits |
 |--------|----------------|-----------------------------|
 | Read errors | 0 | 0 |
-| Read access (ns) | 4.976 | 3.59 |
-| dv_read0 (mV) | 85.56 | 130 |
-| dv_read1 (mV) | 441.5 | 419 |
+| Read access (ns) | 4.997 | 3.59 |
+| dv_read0 (mV) | 85.6 | 77.1 |
+| dv_read1 (mV) | 441.5 | 418.6 |
 | Energy of the worst read cycle (pJ) | 12.05 | 7.37 |
 
-The access of the whole macro at ss_cold is within 24 ps of the 5.0 ns
-limit, and dv_read0 stays 25.6 mV above its 60 mV limit. The run took 25
-minutes on one core and held 8.2 GB. It covers one corner without mismatch,
-and the slice is extracted with capacitance only.
+The whole macro reads at ss_cold within 3 ps of the 5.0 ns limit, 1.4 ns
+slower than the 16 by 16 bench on which the read access row is judged. SAE
+comes 2.3 ns after CLK, because the control lines span 16 pairs, and a read
+of the right column right after a read of the left one takes a further
+0.9 ns from SAE to Q. The cause of that second part is not yet known (note
+on the macro's read access). The run took 32 minutes on one core and held
+8.2 GB. It covers one corner without mismatch, and the slice is extracted
+with capacitance only.
 
 ## 11 Behavioural model and self-test logic
 
@@ -296,7 +304,8 @@ with a fixed seed, and Q follows SAE after TAU x ln(VDD / difference) and
 an output delay. The model bench measures every parameter on transistors at
 the corner it runs at (extracted slice) and compares the model with a short
 transistor read of the same cycles. Its figures are given in the table
-below (single runs of the model bench, one a corner, 24 December 2026).
+below (model bench, CI run of `make test` on a clean clone of commit
+0d43274).
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |--------|----|---------|--------|---------|--------|
@@ -304,7 +313,7 @@ below (single runs of the model bench, one a corner, 24 December 2026).
 | C_RBL (fF) | 33.4 | 34.1 | 32.8 | 34.4 | 33.0 |
 | DV_REF (mV) | 195 | 162 | 230 | 162 | 188 |
 | T_SAE (ns) | 0.90 | 1.40 | 0.70 | 1.10 | 1.08 |
-| SIGMA_OS, 8 samples (mV) | 4.7 | 3.5 | 6.4 | 3.6 | 5.0 |
+| SIGMA_OS, 8 samples (mV) | 4.7 | 3.6 | 6.3 | 3.6 | 5.0 |
 | Access error against transistors (%) | 3.3 | 3.5 | 2.0 | 3.6 | 4.5 |
 | dv error against transistors (%) | 5.3 | 7.5 | 4.6 | 4.4 | 4.5 |
 | March C- errors on the model, 64 words | 0 | 0 | 0 | 0 | 0 |
@@ -316,11 +325,11 @@ The March C- controller (rtl/march_ctrl.sv) walks a window of rows, both
 sides, under a checkerboard and its inverse, one operation a cycle, and
 reports done, pass and the first failing address. Its logic bench runs it
 around the model in Icarus over 43 cases with injected memory faults and a
-reset test, with 0 failures and 0 unknown outputs. The kit's stock
+reset test, with 0 failures and 0 unknown outputs (same CI run). The kit's stock
 OpenROAD flow hardens it with 16 data bits on sky130hd (make flow), with the
 slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5%
-derate. Its figures are given in the table below (make flow, 24 December
-2026).
+derate. Its figures are given in the table below (flow bench, same CI
+run).
 
 | Figure | Value |
 |--------|-------|

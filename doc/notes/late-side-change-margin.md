@@ -20,7 +20,7 @@ so a read of 0 loses about 70 mV. With early inputs the lines settle while
 the precharge still holds both bitlines.
 
 The margin stays above the specification's 60 mV at every corner (ss_cold
-77 mV, fs_cold 119 mV, sf_hot 125 mV, ff_hot 172 mV, same bench), so no
-circuit was changed. The datasheet gives 1.0 ns as the tested setup of RE
+77 mV, fs_cold 119 mV, sf_hot 125 mV, tt 152 mV, ff_hot 172 mV, read bench
+in the CI run of commit 0d43274), so no circuit was changed. The datasheet gives 1.0 ns as the tested setup of RE
 and RA[0] with these margins. A longer setup, or a precharge held until the
 RVSS lines have settled, would return the margin.
