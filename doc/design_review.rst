@@ -359,8 +359,8 @@ slice extracted (parasitics "c"), run on 24 December 2026.
      - The model's parameters come from transistor runs at each corner, and
        a project row compares the model's dv at SAE with the transistors'.
      - model bench at every corner: model_access and the project row
-       model_dv_agreement (single runs, 24 December 2026: access within
-       2.0 to 4.5%, dv within 4.4 to 7.5%, extracted slice).
+       model_dv_agreement (CI run of commit 0d43274: access within 2.0 to
+       4.5%, dv within 4.4 to 7.5%, extracted slice).
    * - 21
      - A smaller input pair against kick-back would break the offset limit.
      - serious
