@@ -137,7 +137,7 @@ crossings: all
 	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(TCLSH) scripts/record_crossings.tcl build/crossings.log build/crossings/spec/values.csv doc/crossings.md
 
-# The whole macro at ss_cold outside CI, one run of about 25 minutes and
+# The whole macro at ss_cold outside CI, one run of about 32 minutes and
 # 8.2 GB. The commit is taken first, because the run can outlast it.
 macro-read: all
 	@mkdir -p build

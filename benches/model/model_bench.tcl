@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 #
 # Usage, from the project's root, under signoff (it sets SIGNOFF_DIR,
-# SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner's SIGNOFF_VDD):
+# SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD):
 #   tclsh benches/model/model_bench.tcl
 
 set root [pwd]
@@ -16,7 +16,6 @@ set offset_copies    8
 set offset_seed      11
 set offset_steps     6
 set offset_range     0.03
-set regeneration_dvs {0.02 0.2}
 set model_seed       1
 
 proc fail {message} {
@@ -24,7 +23,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
 set work   [file normalize $env(SIGNOFF_DIR)]
