@@ -13,11 +13,6 @@ CONFIG   := signoff/sacrbl.toml
 JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.2 * 1024 * 1024)); \
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-STIMULI  := benches/stim/read_stim.sp benches/stim/slice_read_stim.sp benches/stim/leakage_stim.sp \
-            benches/stim/characterise_stim.sp benches/stim/macro_read_stim.sp
-NETLISTS := netlist/slice.sp netlist/pair16.sp netlist/pair32.sp netlist/bench16.sp \
-            netlist/onepair.sp netlist/sacrbl.sp netlist/sacrbl_init.sp
-
 .PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots flow clean
 
 all: netlist stimulus rtl layout
@@ -32,6 +27,7 @@ stimulus:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 benches/stim/leakage_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/model/characterise.seq 1 benches/stim/characterise_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/macro/macro_read.seq 16 benches/stim/macro_read_stim.sp
+	$(TCLSH) scripts/gen_stimulus.tcl benches/window.seq 16 benches/stim/window_stim.sp
 
 # Committed generated files must equal what their generators make now.
 generated-check:
@@ -42,6 +38,7 @@ generated-check:
 	$(TCLSH) scripts/gen_stimulus.tcl benches/leakage.seq 8 build/generated/stim/leakage_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/model/characterise.seq 1 build/generated/stim/characterise_stim.sp
 	$(TCLSH) scripts/gen_stimulus.tcl benches/macro/macro_read.seq 16 build/generated/stim/macro_read_stim.sp
+	$(TCLSH) scripts/gen_stimulus.tcl benches/window.seq 16 build/generated/stim/window_stim.sp
 	diff -r build/generated/netlist netlist
 	diff -r build/generated/stim benches/stim
 

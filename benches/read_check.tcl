@@ -4,8 +4,9 @@
 # ---------------------------------------------------------------------------
 #
 # Usage: tclsh benches/read_check.tcl SEQUENCE BITS DATA FIGURE...
-# Figures: errors access_ns dv_read0_mv dv_read1_mv dv_min_mv energy_pj, and
-# energy_GROUP_pj for each supply group below. energy_pj prints the split too.
+# Figures: errors access_ns sae_to_q_ns dv_read0_mv dv_read1_mv dv_min_mv
+# energy_pj, and energy_GROUP_pj for each supply group below. energy_pj prints
+# the split too.
 
 source [file join [file dirname [info script]] .. scripts sequence.tcl]
 
@@ -156,6 +157,7 @@ proc check {sequence_path bits data_path {split 0}} {
 
     set errors 0
     set access {}
+    set sae_to_q {}
     set dv0 {}
     set dv1 {}
     set energy {}
@@ -179,7 +181,6 @@ proc check {sequence_path bits data_path {split 0}} {
         if {$clock eq "" || $sae eq ""} { incr errors ; continue }
         set sae_end [first_crossing v(xdut.sae) $half 0 $sae [expr {$edge + $period}]]
         if {$sae_end eq ""} { incr errors ; continue }
-        lappend windows [list $sae $sae_end $clock]
 
         # data out
         set expect [dict get $cycle expect]
@@ -189,6 +190,7 @@ proc check {sequence_path bits data_path {split 0}} {
             if {$q != [sequence::bit $expect $b]} { set wrong 1 }
         }
         incr errors $wrong
+        lappend windows [list $sae $sae_end $clock $expect $wrong]
 
         # bitline against reference at SAE
         set side [lindex $read 1]
@@ -229,25 +231,37 @@ proc check {sequence_path bits data_path {split 0}} {
         }
     }
 
-    # every Q edge must come through a sense decision
+    # Every Q edge must come through a sense decision, towards the expected
+    # bit, and at most once a read. A word whose Q moves away and back within
+    # its window ends right but was wrong for a while, so it counts as wrong.
+    set glitched [dict create]
     for {set b 0} {$b < $bits} {incr b} {
+        set edges_in_window [dict create]
         foreach crossing [crossings v(q$b) $half $first_edge $end_time] {
-            set t [lindex $crossing 0]
+            lassign $crossing t rising
             set inside 0
             foreach window $windows {
-                lassign $window from to clock
-                if {$t >= $from && $t <= $to} {
-                    set inside 1
-                    lappend access [expr {($t - $clock) * 1e9}]
-                    break
+                lassign $window from to clock expect wrong
+                if {$t < $from || $t > $to} continue
+                set inside 1
+                dict incr edges_in_window $from
+                if {$rising != [sequence::bit $expect $b] || [dict get $edges_in_window $from] > 1} {
+                    if {!$wrong} { dict set glitched $from 1 }
                 }
+                lappend access [expr {($t - $clock) * 1e9}]
+                lappend sae_to_q [expr {($t - $from) * 1e9}]
+                break
             }
             if {!$inside} { incr errors }
         }
     }
+    incr errors [dict size $glitched]
 
     set figures [dict create errors $errors]
-    if {[llength $access]} { dict set figures access_ns [tcl::mathfunc::max {*}$access] }
+    if {[llength $access]} {
+        dict set figures access_ns [tcl::mathfunc::max {*}$access]
+        dict set figures sae_to_q_ns [tcl::mathfunc::max {*}$sae_to_q]
+    }
     if {[llength $dv0]} { dict set figures dv_read0_mv [tcl::mathfunc::min {*}$dv0] }
     if {[llength $dv1]} { dict set figures dv_read1_mv [tcl::mathfunc::min {*}$dv1] }
     if {[llength $dv0] && [llength $dv1]} {

@@ -290,7 +290,10 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
 # Every cell starts at 0 and every output latch at Q low. Without them the
 # operating point leaves the symmetric cells half way between the rails,
 # where they draw crowbar current and can drift across VDD/2 at any time.
-# Nets inside the slice carry the names of its extracted layout (XL0_Q,
+# One node a latch is forced, since its other node follows from it: ngspice
+# walks every node of the circuit for each forced node at every load of the
+# operating point, which made the start of the whole macro take most of its
+# run. Nets inside the slice carry the names of its extracted layout (XL0_Q,
 # XSA_QI), which are labelled in its top cell, because signoff renames
 # schematic paths only for a cell placed at a deck's top level.
 proc init_netlist {name description pairs rows} {
@@ -305,10 +308,10 @@ proc init_netlist {name description pairs rows} {
                 } else {
                     set cell "xdut.xp$pair.x$side$row."
                 }
-                lappend nodes "v(${cell}q)=0" "v(${cell}qb)={vdd}"
+                lappend nodes "v(${cell}q)=0"
             }
         }
-        lappend nodes "v(xdut.xp$pair.xsl.xsa_qi)=0" "v(xdut.xp$pair.xsl.xsa_qbi)={vdd}"
+        lappend nodes "v(xdut.xp$pair.xsl.xsa_qi)=0"
         append text [wrap [concat .ic $nodes]]
         append text "\n"
     }
@@ -348,6 +351,8 @@ write_file $out_dir/onepair.sp        [top_netlist onepair "one column pair with
 write_file $out_dir/bench16_init.sp   [init_netlist bench16 "start state of the bench slice" 8 16]
 write_file $out_dir/window16_init.sp  [init_netlist window16 "start state of the window bench slice" 8 4]
 write_file $out_dir/onepair_init.sp   [init_netlist onepair "start state of the one-pair top" 1 16]
+write_file $out_dir/macro_window.sp   [top_netlist macro_window "16 pairs of the macro, rows 0 to 3 as cells" 16 pair4 4 0 32]
+write_file $out_dir/macro_window_init.sp [init_netlist macro_window "start state of the macro window" 16 4]
 write_file $out_dir/sacrbl.sp         [top_netlist sacrbl "64x16 register file, 32x32 array" 16 pair32 32 0]
 write_file $out_dir/column_load.sp     [column_load_netlist 28]
 write_file $out_dir/slice_cells.sp      [slice_schematic_netlist]

@@ -6,6 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set checker [file join $root benches read_check.tcl]
 set sequence [file join $root tests cases check_reads.seq]
+set same_sequence [file join $root tests cases check_reads_same.seq]
 set work [file join $root build tests read_check]
 file mkdir $work
 
@@ -73,9 +74,10 @@ proc write_case {path args} {
     close $channel
 }
 
-proc run_checker {data {names {errors access_ns dv_read0_mv dv_read1_mv energy_pj}}} {
+proc run_checker {data {names {errors access_ns sae_to_q_ns dv_read0_mv dv_read1_mv energy_pj}} {reads {}}} {
     global checker sequence
-    set status [catch {exec tclsh $checker $sequence 1 $data {*}$names 2>@1} output]
+    if {$reads eq ""} { set reads $sequence }
+    set status [catch {exec tclsh $checker $reads 1 $data {*}$names 2>@1} output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
@@ -110,6 +112,7 @@ lassign [run_checker $work/clean.dat] status figures
 expect "clean run exits 0" {$status == 0}
 expect "clean run has no errors" {[dict get $figures errors] == 0}
 expect "access is the slower read" {[near [dict get $figures access_ns] 2.5 0.06]}
+expect "SAE to Q is the slower read" {[near [dict get $figures sae_to_q_ns] 1.0 0.06]}
 expect "read-0 margin" {[near [dict get $figures dv_read0_mv] 80 0.5]}
 expect "read-1 margin" {[near [dict get $figures dv_read1_mv] 150 0.5]}
 expect "energy of a read cycle" {[near [dict get $figures energy_pj] 1.8 0.02]}
@@ -117,6 +120,7 @@ expect "energy of a read cycle" {[near [dict get $figures energy_pj] 1.8 0.02]}
 write_case $work/order.dat q_edges {{23.0 1.8} {31.5 0}}
 lassign [run_checker $work/order.dat] status figures
 expect "access worst in the other order" {[near [dict get $figures access_ns] 3.0 0.06]}
+expect "SAE to Q worst in the other order" {[near [dict get $figures sae_to_q_ns] 1.5 0.06]}
 
 write_case $work/margins.dat rbl_l {20 1.62 30 1.60} rbl_r {20 1.65 30 1.74}
 lassign [run_checker $work/margins.dat] status figures
@@ -130,6 +134,19 @@ expect "Q edges in precharge count" {[dict get $figures errors] == 2}
 write_case $work/wrong.dat q_edges {{32.5 1.8}}
 lassign [run_checker $work/wrong.dat] status figures
 expect "wrong words count" {[dict get $figures errors] == 2}
+
+# A Q that leaves its value and comes back inside the sense window ends
+# right, but was wrong for a while: a read of 0 after a read of 0 whose Q
+# rises and falls again, and a read of 1 whose Q rises, falls and rises.
+write_case $work/wrong_then_right.dat q_edges {{32.0 1.8} {33.0 0}}
+lassign [run_checker $work/wrong_then_right.dat {errors} $same_sequence] status figures
+expect "a Q wrong then right counts" {$status == 0 && [dict get $figures errors] == 1}
+write_case $work/right_wrong_right.dat q_edges {{22.0 1.8} {22.6 0} {23.2 1.8} {32.5 0}}
+lassign [run_checker $work/right_wrong_right.dat] status figures
+expect "a Q that moves three times counts once" {[dict get $figures errors] == 1}
+write_case $work/same_clean.dat q_edges {}
+lassign [run_checker $work/same_clean.dat {errors} $same_sequence] status figures
+expect "two reads of 0 with a still Q pass" {$status == 0 && [dict get $figures errors] == 0}
 
 write_case $work/short.dat end 25.0
 lassign [run_checker $work/short.dat] status figures
