@@ -134,15 +134,22 @@ crossings: all
 	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(TCLSH) scripts/record_crossings.tcl build/crossings.log build/crossings/spec/values.csv doc/crossings.md
 
-# The whole macro at ss_cold outside CI, one run of about 32 minutes and
-# 8.2 GB. The commit is taken first, because the run can outlast it.
-macro-read: all
-	@mkdir -p build
-	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > build/macro_read.commit
-	/usr/bin/time -v -o build/macro_read.time signoff sim benches/macro/macro.toml macro_read \
-	    --corner ss_cold --out build/macro_read 2>&1 | tee build/macro_read.log
-	$(TCLSH) scripts/record_macro_read.tcl build/macro_read.log build/macro_read.time \
-	    build/macro_read.commit build/macro_read doc/macro_read.md
+# The whole macro outside CI, one run a corner of 30 to 100 minutes and 8 to
+# 11 GB, so no more than two at once (make -j2 macro-read). Each run is added
+# to doc/macro_read_runs.tsv, failures too. The commit is taken first,
+# because a run can outlast it.
+MACRO_CORNERS ?= ss_cold tt ff_hot fs_cold sf_hot sf_1v62_cold
+
+macro-read: $(addprefix macro-read-,$(MACRO_CORNERS))
+
+macro-read-%: all
+	@mkdir -p build/macro_read
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > build/macro_read/$*.commit
+	/usr/bin/time -v -o build/macro_read/$*.time signoff sim benches/macro/macro.toml macro_read \
+	    --corner $* --out build/macro_read/$* > build/macro_read/$*.log 2>&1; cat build/macro_read/$*.log
+	flock doc/macro_read_runs.tsv $(TCLSH) scripts/record_macro_read.tcl build/macro_read/$*.log \
+	    build/macro_read/$*.time build/macro_read/$*.commit build/macro_read/$* $* \
+	    doc/macro_read_runs.tsv doc/macro_read.md
 
 # Datasheet figures from a sign-off run's folder, matplotlib in a venv
 SIGNOFF_OUT ?= build/signoff/sacrbl

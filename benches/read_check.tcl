@@ -4,9 +4,9 @@
 # ---------------------------------------------------------------------------
 #
 # Usage: tclsh benches/read_check.tcl SEQUENCE BITS DATA FIGURE...
-# Figures: errors access_ns sae_to_q_ns dv_read0_mv dv_read1_mv dv_min_mv
-# energy_pj, and energy_GROUP_pj for each supply group below. energy_pj prints
-# the split too.
+# Figures: errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv
+# dv_min_mv energy_pj, and energy_GROUP_pj for each supply group below.
+# energy_pj prints the split too.
 
 source [file join [file dirname [info script]] .. scripts sequence.tcl]
 
@@ -146,7 +146,7 @@ proc first_crossing {name level direction from to} {
 }
 
 # ------------------------------------------------------------ figures
-proc check {sequence_path bits data_path {split 0}} {
+proc check {sequence_path bits data_path {split 0} {side_wanted 0}} {
     global wave supply_groups split_tolerance_pj split_tolerance_rel
     set cycles [sequence::read_file $sequence_path]
     load_waveforms $data_path
@@ -158,6 +158,7 @@ proc check {sequence_path bits data_path {split 0}} {
     set errors 0
     set access {}
     set sae_to_q {}
+    set side_margin {}
     set dv0 {}
     set dv1 {}
     set energy {}
@@ -203,6 +204,26 @@ proc check {sequence_path bits data_path {split 0}} {
                 lappend dv1 [expr {($v_ref - $v_read) * 1e3}]
             } else {
                 lappend dv0 [expr {($v_read - $v_ref) * 1e3}]
+            }
+        }
+
+        # The steering side must reach 90% of its swing before SAE and stay
+        # there until SAE falls. It is searched from the previous falling
+        # edge, where the side latch closes.
+        if {$side_wanted} {
+            set from [expr {$edge - $period / 2}]
+            set level [expr {$side ? 0.9 * $vdd : 0.1 * $vdd}]
+            set in_band [expr {([value_at v(xdut.side_s) $from] > $level) == $side}]
+            set entered [expr {$in_band ? $from : ""}]
+            foreach crossing [crossings v(xdut.side_s) $level $from $sae_end] {
+                lassign $crossing t rising
+                set in_band [expr {$rising == $side}]
+                set entered [expr {$in_band ? $t : ""}]
+            }
+            if {$entered eq ""} {
+                lappend side_margin [expr {($sae - $sae_end) * 1e9}]
+            } else {
+                lappend side_margin [expr {($sae - $entered) * 1e9}]
             }
         }
 
@@ -262,6 +283,7 @@ proc check {sequence_path bits data_path {split 0}} {
         dict set figures access_ns [tcl::mathfunc::max {*}$access]
         dict set figures sae_to_q_ns [tcl::mathfunc::max {*}$sae_to_q]
     }
+    if {[llength $side_margin]} { dict set figures side_margin_ns [tcl::mathfunc::min {*}$side_margin] }
     if {[llength $dv0]} { dict set figures dv_read0_mv [tcl::mathfunc::min {*}$dv0] }
     if {[llength $dv1]} { dict set figures dv_read1_mv [tcl::mathfunc::min {*}$dv1] }
     if {[llength $dv0] && [llength $dv1]} {
@@ -295,7 +317,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         }
     }
     set split [expr {[llength [lsearch -all -glob $wanted energy_*_pj]] > 0}]
-    if {[catch {check $sequence_path $bits $data_path $split} figures]} {
+    set side_wanted [expr {"side_margin_ns" in $wanted}]
+    if {[catch {check $sequence_path $bits $data_path $split $side_wanted} figures]} {
         puts stderr "read_check: $figures"
         exit 1
     }

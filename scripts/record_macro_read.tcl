@@ -1,23 +1,28 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# record_macro_read.tcl    writes doc/macro_read.md from a macro read run
+# record_macro_read.tcl    records a macro read run in doc/macro_read.md
 # ---------------------------------------------------------------------------
 #
-# Usage: tclsh scripts/record_macro_read.tcl LOG TIME COMMIT RUN OUTPUT
+# Usage: tclsh scripts/record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT
 #
 # LOG is what signoff sim printed, TIME the report of /usr/bin/time -v around
 # it, COMMIT the short hash of HEAD and git's porcelain status taken before
-# the run, RUN its output folder. The record is written for a failed run too,
-# and the script then exits 1.
+# the run, RUN its output folder. The run is added as one line to RUNS, a
+# tab-separated list of every run so far, and OUTPUT is written from that
+# list. A failed run is recorded too, and the script then exits 1.
 
-lassign $argv log_path time_path commit_path run_path output_path
+lassign $argv log_path time_path commit_path run_path corner runs_path output_path
 if {$output_path eq ""} {
-    puts stderr "usage: record_macro_read.tcl LOG TIME COMMIT RUN OUTPUT"
+    puts stderr "usage: record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT"
     exit 2
 }
 
-set bench  macro_read
-set corner ss_cold
+set bench macro_read
+
+# Columns of the runs list, in order
+set run_fields {ended commit corner conditions wall memory status slice
+    errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj
+    remark}
 
 proc read_text {path} {
     if {![file readable $path]} {
@@ -47,7 +52,7 @@ foreach line [split [read_text $log_path] "\n"] {
     }
 }
 if {[dict size $figures] == 0 && $failure eq ""} {
-    set failure "signoff printed no line for $bench at $corner (see $log_path)"
+    set failure "signoff printed no line for $bench at $corner"
 }
 
 # ------------------------------------------------------------ time and memory
@@ -76,18 +81,22 @@ set memory_text [format "%.1f GB" [expr {$measured(rss_kb) / 1048576.0}]]
 set run_date [clock format [file mtime $time_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
 # ------------------------------------------------------------ run deck
+# A run that failed early may have no deck, so its conditions stay unknown.
 set run_folder [file join $run_path spec $bench $corner]
-set deck_text [read_text [file join $run_folder run.sp]]
-if {![regexp {^\* run at ([^\n]+)} $deck_text -> corner_text]} {
-    puts stderr "record_macro_read: [file join $run_folder run.sp] has no corner line"
-    exit 1
+set conditions "not written"
+set slice "unknown"
+if {[file readable [file join $run_folder run.sp]]} {
+    if {[regexp {^\* run at ([^\n]+)} [read_text [file join $run_folder run.sp]] -> text]} {
+        set conditions $text
+    }
 }
-
-# The cells file says where the slice came from
-set cells_text [read_text [file join $run_folder cells.spice]]
-set extracted [regexp {\n\* slice, extracted by Magic\n} $cells_text]
-if {!$extracted} {
-    set failure [string trimleft "$failure; the run's cells.spice holds no extracted slice" "; "]
+if {[file readable [file join $run_folder cells.spice]]} {
+    if {[regexp {\n\* slice, extracted by Magic\n} [read_text [file join $run_folder cells.spice]]]} {
+        set slice extracted
+    } else {
+        set slice schematic
+        set failure [string trimleft "$failure; the run's cells.spice holds no extracted slice" "; "]
+    }
 }
 
 # The commit is taken before the run, because a long run can outlast it
@@ -97,75 +106,86 @@ if {![regexp {^[0-9a-f]{7,}$} $commit]} {
     puts stderr "record_macro_read: $commit_path does not start with a commit hash"
     exit 1
 }
-set dirty [expr {[llength $commit_lines] > 1 ? " with uncommitted changes" : ""}]
+if {[llength $commit_lines] > 1} { append commit " (uncommitted changes)" }
+
+# ------------------------------------------------------------ runs list
+set row [dict create ended $run_date commit $commit corner $corner conditions $conditions \
+    wall $wall_text memory $memory_text status $measured(status) slice $slice remark $failure]
+foreach name {errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj} {
+    dict set row $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "-"}]
+}
+set line {}
+foreach field $run_fields {
+    lappend line [string map {"\t" " " "\n" " "} [dict get $row $field]]
+}
+set channel [open $runs_path a]
+puts $channel [join $line "\t"]
+close $channel
+
+set runs {}
+set line_number 0
+foreach text [split [read_text $runs_path] "\n"] {
+    incr line_number
+    if {$text eq "" || [string index $text 0] eq "#"} continue
+    set values [split $text "\t"]
+    if {[llength $values] != [llength $run_fields]} {
+        puts stderr "record_macro_read: $runs_path:$line_number: [llength $values] fields, [llength $run_fields] expected"
+        exit 1
+    }
+    set run {}
+    foreach field $run_fields value $values { dict set run $field $value }
+    lappend runs $run
+}
 
 # ------------------------------------------------------------ record
-set text "<!-- Generated by scripts/record_macro_read.tcl from a macro read run. Do not edit by hand. -->\n\n"
-append text "# sacrbl 32 by 32 macro read at ss_cold\n\n"
-append text "The whole macro netlist (64 words by 16 bits, 16 column pairs of 32 rows) was run\n"
-append text "through the sequence benches/macro/macro_read.seq with signoff sim of\n"
-append text "benches/macro/macro.toml, as the make target macro-read runs it. Every column pair\n"
-append text "places the slice. "
-if {$extracted} {
-    append text "The slice was simulated from its extracted layout in every pair,\n"
-    append text "and the other blocks from their schematics. "
-} else {
-    append text "The run's cells hold no extracted slice, so the run does not stand\n"
-    append text "for the drawn slice. "
+set text "<!-- Generated by scripts/record_macro_read.tcl from [file tail $runs_path]. Do not edit by hand. -->\n\n"
+append text "# sacrbl 32 by 32 macro reads\n\n"
+append text "The whole macro netlist (64 words by 16 bits, 16 column pairs of 32 rows, the slice\n"
+append text "placed in every pair) is run through benches/macro/macro_read.seq by `make macro-read`,\n"
+append text "one signoff sim of benches/macro/macro.toml a corner. The slice is simulated from its\n"
+append text "extracted layout and the other blocks from their schematics. The figures are those\n"
+append text "that benches/read_check.tcl printed for the run, over 16 bits, and every run is kept,\n"
+append text "failures too.\n\n"
+
+append text "## 1 Figures\n\n"
+append text "Each run's figures are listed below, newest last. A read counts as an error when a bit\n"
+append text "of Q is wrong at the end of its cycle, moves outside a sense window, or moves away from\n"
+append text "its value inside one (the last from commit 89d23b6 on). SAE to Q is the latest Q edge\n"
+append text "after SAE, and the side margin the least time by which the steering side line was\n"
+append text "within 10% of its new level before SAE, held until SAE fell.\n\n"
+append text "| Ended | Commit | Corner | Errors | Access (ns) | SAE to Q (ns) | Side margin (ns) | dv_read0 (mV) | dv_read1 (mV) | Energy, 16 bits (pJ) |\n"
+append text "|---|---|---|---|---|---|---|---|---|---|\n"
+foreach run $runs {
+    set cells {}
+    foreach field {ended commit corner errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj} {
+        lappend cells [dict get $run $field]
+    }
+    append text "| [join $cells { | }] |\n"
 }
-append text "The figures are measured by\nbenches/read_check.tcl as in the read bench, over 16 bits.\n\n"
 
-append text "## 1 Run\n\n"
-append text "The run is described in the table below.\n\n"
-append text "| Item | Value |\n|---|---|\n"
-append text "| Corner | $corner ($corner_text) |\n"
-append text "| Ended | $run_date |\n"
-append text "| Commit at the start | $commit$dirty |\n"
-append text "| Wall time | $wall_text |\n"
-append text "| Peak memory (largest process) | $memory_text |\n"
-append text "| Exit status of signoff sim | $measured(status) |\n"
-append text "| Slice | [expr {$extracted ? {extracted layout (parasitics c), in all 16 pairs} : {not extracted}}] |\n"
-
-append text "\n## 2 Figures\n\n"
-if {$failure ne ""} {
-    append text "The run failed and gave no figures that can be recorded. signoff's reason:\n\n"
-    append text "    [string map {"\n" " "} $failure]\n"
-} else {
-    append text "The figures below are those the run printed. A read counts as an error when a bit of Q\n"
-    append text "is wrong at the end of its cycle or Q moves outside a sense window.\n\n"
-    append text "| Figure | Value |\n|---|---|\n"
-    foreach {name label} {
-        errors      "Read errors"
-        access_ns   "Read access, clock to Q (ns)"
-        dv_read0_mv "Bitline above reference at SAE, read 0, least (mV)"
-        dv_read1_mv "Reference above bitline at SAE, read 1, least (mV)"
-        energy_pj   "Energy of the worst read cycle without a write, 16 bits (pJ)"
-    } {
-        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "not printed"}]
-        append text "| $label | $value |\n"
+append text "\n## 2 Runs\n\n"
+append text "Each run's conditions, time and memory are listed below.\n\n"
+append text "| Ended | Corner | Conditions | Slice | Wall time | Peak memory | Exit status | Remark |\n"
+append text "|---|---|---|---|---|---|---|---|\n"
+foreach run $runs {
+    set cells {}
+    foreach field {ended corner conditions slice wall memory status remark} {
+        lappend cells [dict get $run $field]
     }
-    set split {}
-    dict for {name value} $figures {
-        if {[regexp {^energy_([a-z]+)_pj$} $name -> group]} { lappend split $group $value }
-    }
-    if {[llength $split]} {
-        append text "\nThe worst read cycle's energy is split over the block groups as follows.\n\n"
-        append text "| Group | Energy (pJ) |\n|---|---|\n"
-        foreach {group value} $split { append text "| $group | $value |\n" }
-    }
+    append text "| [join $cells { | }] |\n"
 }
 
 append text "\n## 3 Not covered\n\n"
-append text "The run covers one corner and no mismatch. Only rows 0, 1, 9, 30 and 31 are written\n"
-append text "and read, and the other rows hold 0 throughout. The slice is extracted with\n"
+append text "Each run covers one corner and no mismatch. Only rows 0, 1, 9, 17, 30 and 31 are\n"
+append text "written and read, and the other rows hold 0 throughout. The slice is extracted with\n"
 append text "capacitance only, and the rows outside each pair's tile and the wordlines carry lumped\n"
 append text "wire capacitance without resistance. The timing is that of the sequence (10 ns cycle,\n"
 append text "inputs changed 1.5 ns after or 1.0 ns before a rising edge), not a search for minima.\n"
-append text "No specification row is judged on this run, and its energy is that of a 16-bit read,\n"
-append text "not of the 8-bit bench read that the read energy row names.\n"
+append text "No specification row is judged on these runs, and their energy is that of a 16-bit\n"
+append text "read, not of the 8-bit bench read that the read energy row names.\n"
 
 set channel [open $output_path w]
 puts -nonewline $channel $text
 close $channel
 
-if {$failure ne "" || [dict get $figures errors] != 0} { exit 1 }
+if {$failure ne "" || [dict get $row errors] ne "0"} { exit 1 }

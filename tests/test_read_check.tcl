@@ -15,7 +15,8 @@ file mkdir $work
 # edges at 20 and 30 ns; q_edges lists {time level} steps of Q. Each supply
 # group draws a constant current, which can change at 30 ns; the macro's
 # supply current is minus their sum plus current_offset. columns can reorder
-# or drop the group columns.
+# or drop the group columns. side gives {time level} steps of the steering
+# side line, written only when it is given.
 set group_names {latch decoder control precharge reference switch sense write array}
 set group_columns {
     latch i_latch decoder i_decoder control i_control precharge i_precharge
@@ -35,6 +36,7 @@ proc write_case {path args} {
         later_currents {} \
         current_offset 0 \
         columns $group_names \
+        side {} \
         end 40.5 \
         garble 0]
     array set option $args
@@ -42,6 +44,7 @@ proc write_case {path args} {
     set channel [open $path w]
     set header "time v(vdd) v(clk) v(xdut.sae) i(vmacro) v(q0) v(xdut.xp0.rbl_l) v(xdut.xp0.rbl_r)"
     foreach group $option(columns) { append header " [dict get $group_columns $group]" }
+    if {[llength $option(side)]} { append header " v(xdut.side_s)" }
     puts $channel $header
     set steps [expr {int(round($option(end) / 0.05))}]
     for {set i 0} {$i <= $steps} {incr i} {
@@ -68,6 +71,14 @@ proc write_case {path args} {
         set supply [expr {-$total + $option(current_offset)}]
         set line [format "%.5e 1.8 %g %g %g %g %g %g" [expr {$t * 1e-9}] $clock $sae $supply $q $rbl_l $rbl_r]
         foreach group $option(columns) { append line " [dict get $group_current $group]" }
+        if {[llength $option(side)]} {
+            set side 0.0
+            foreach step $option(side) {
+                lassign $step at level
+                if {$t >= $at} { set side $level }
+            }
+            append line " $side"
+        }
         if {$option(garble) && $i == 100} { set line "[lindex $line 0] 1.8 x" }
         puts $channel $line
     }
@@ -164,6 +175,28 @@ puts $channel "time v(clk)\n0 0\n1e-9 0"
 close $channel
 lassign [run_checker $work/columns.dat] status figures
 expect "a missing waveform fails" {$status != 0}
+
+# ------------------------------------------------------------ steering side
+# Reads of 1L and 1R with SAE rising at 21.5 and 31.5 ns. The side line
+# must be within 10% of its new level before SAE and stay there.
+set side_figures {errors side_margin_ns}
+write_case $work/side_early.dat side {{0 0} {30.5 1.8}}
+lassign [run_checker $work/side_early.dat $side_figures] status figures
+expect "side settled 1 ns before SAE" {$status == 0 && [near [dict get $figures side_margin_ns] 1.0 0.06]}
+write_case $work/side_late.dat side {{0 0} {32.0 1.8}}
+lassign [run_checker $work/side_late.dat $side_figures] status figures
+expect "side settled after SAE is negative" {[near [dict get $figures side_margin_ns] -0.5 0.06]}
+write_case $work/side_first_late.dat side {{0 1.8} {22.0 0} {30.5 1.8}}
+lassign [run_checker $work/side_first_late.dat $side_figures] status figures
+expect "side margin worst in the other order" {[near [dict get $figures side_margin_ns] -0.5 0.06]}
+write_case $work/side_moves.dat side {{0 0} {30.5 1.8} {32.0 0} {32.5 1.8}}
+lassign [run_checker $work/side_moves.dat $side_figures] status figures
+expect "side moving while SAE is high is negative" {[near [dict get $figures side_margin_ns] -1.0 0.06]}
+write_case $work/side_never.dat side {{0 0}}
+lassign [run_checker $work/side_never.dat $side_figures] status figures
+expect "side that never arrives is negative" {[dict get $figures side_margin_ns] < -3.5}
+lassign [run_checker $work/clean.dat $side_figures] status figures
+expect "a missing side line fails" {$status != 0}
 
 # ------------------------------------------------------------ supply split
 # Each group's share of the worst cycle, against the current it was given

@@ -47,7 +47,9 @@ XLQ15 Q15 VSS VSS VB VB QB15 sky130_fd_sc_hd__buf_2
 save v(vdd) v(clk) v(xdut.sae) i(vmacro)
 + v(xdut.vdd_latch) v(xdut.vdd_dec) v(xdut.vdd_ctl) v(xdut.vdd_pre) v(xdut.vdd_ref)
 + v(xdut.vdd_sw) v(xdut.vdd_sa) v(xdut.vdd_wd) v(xdut.vdd_array)
-+ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done)
++ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.side_s) v(xdut.lft_en)
++ v(xdut.xp0.xsl.xsa_dl) v(xdut.xp0.xsl.xsa_dr) v(xdut.xp0.xsl.xsa_qi)
++ v(xdut.xp15.xsl.xsa_dl) v(xdut.xp15.xsl.xsa_dr) v(xdut.xp15.xsl.xsa_qi)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl9) v(xdut.rwl30) v(xdut.rwl31)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -72,7 +74,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata macro_read.dat v(vdd) v(clk) v(xdut.sae) i(vmacro)
 + i_latch i_decoder i_control i_precharge i_reference i_switch i_sense i_write i_array
-+ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done)
++ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.side_s) v(xdut.lft_en)
++ v(xdut.xp0.xsl.xsa_dl) v(xdut.xp0.xsl.xsa_dr) v(xdut.xp0.xsl.xsa_qi)
++ v(xdut.xp15.xsl.xsa_dl) v(xdut.xp15.xsl.xsa_dr) v(xdut.xp15.xsl.xsa_qi)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl9) v(xdut.rwl30) v(xdut.rwl31)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
