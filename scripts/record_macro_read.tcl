@@ -4,16 +4,23 @@
 # ---------------------------------------------------------------------------
 #
 # Usage: tclsh scripts/record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT
+#        tclsh scripts/record_macro_read.tcl RUNS OUTPUT
 #
 # LOG is what signoff sim printed, TIME the report of /usr/bin/time -v around
 # it, COMMIT the short hash of HEAD and git's porcelain status taken before
 # the run, RUN its output folder. The run is added as one line to RUNS, a
 # tab-separated list of every run so far, and OUTPUT is written from that
-# list. A failed run is recorded too, and the script then exits 1.
+# list. A failed run is recorded too, and the script then exits 1. With RUNS
+# and OUTPUT alone, OUTPUT is only written again.
 
-lassign $argv log_path time_path commit_path run_path corner runs_path output_path
-if {$output_path eq ""} {
-    puts stderr "usage: record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT"
+if {[llength $argv] == 2} {
+    lassign $argv runs_path output_path
+    set adding 0
+} elseif {[llength $argv] == 7} {
+    lassign $argv log_path time_path commit_path run_path corner runs_path output_path
+    set adding 1
+} else {
+    puts stderr "usage: record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT, or RUNS OUTPUT"
     exit 2
 }
 
@@ -35,92 +42,94 @@ proc read_text {path} {
     return $text
 }
 
-# ------------------------------------------------------------ signoff's line
-# A run's line reads "name=value, ..." and anything else after the colon is
-# signoff's reason for a failed run.
-set figures {}
-set failure ""
-foreach line [split [read_text $log_path] "\n"] {
-    if {![regexp "^$bench $corner: (.*)\$" $line -> rest]} continue
-    if {[regexp {^[a-z0-9_]+=} $rest]} {
-        foreach pair [split $rest ,] {
-            lassign [split [string trim $pair] =] name value
-            dict set figures $name $value
+if {$adding} {
+    # ------------------------------------------------------------ signoff's line
+    # A run's line reads "name=value, ..." and anything else after the colon is
+    # signoff's reason for a failed run.
+    set figures {}
+    set failure ""
+    foreach line [split [read_text $log_path] "\n"] {
+        if {![regexp "^$bench $corner: (.*)\$" $line -> rest]} continue
+        if {[regexp {^[a-z0-9_]+=} $rest]} {
+            foreach pair [split $rest ,] {
+                lassign [split [string trim $pair] =] name value
+                dict set figures $name $value
+            }
+        } else {
+            set failure $rest
         }
-    } else {
-        set failure $rest
     }
-}
-if {[dict size $figures] == 0 && $failure eq ""} {
-    set failure "signoff printed no line for $bench at $corner"
-}
+    if {[dict size $figures] == 0 && $failure eq ""} {
+        set failure "signoff printed no line for $bench at $corner"
+    }
 
-# ------------------------------------------------------------ time and memory
-set time_text [read_text $time_path]
-foreach {key pattern} {
-    wall   {Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([0-9:.]+)}
-    rss_kb {Maximum resident set size \(kbytes\): ([0-9]+)}
-    status {Exit status: ([0-9]+)}
-} {
-    if {![regexp $pattern $time_text -> value]} {
-        puts stderr "record_macro_read: $time_path holds no $key line"
+    # ------------------------------------------------------------ time and memory
+    set time_text [read_text $time_path]
+    foreach {key pattern} {
+        wall   {Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([0-9:.]+)}
+        rss_kb {Maximum resident set size \(kbytes\): ([0-9]+)}
+        status {Exit status: ([0-9]+)}
+    } {
+        if {![regexp $pattern $time_text -> value]} {
+            puts stderr "record_macro_read: $time_path holds no $key line"
+            exit 1
+        }
+        set measured($key) $value
+    }
+    set clock_fields [split $measured(wall) :]
+    if {[llength $clock_fields] == 3} {
+        lassign $clock_fields hours minutes seconds
+    } else {
+        set hours 0
+        lassign $clock_fields minutes seconds
+    }
+    set seconds [expr {3600 * [scan $hours %d] + 60 * [scan $minutes %d] + [scan $seconds %f]}]
+    set wall_text [format "%d min %02d s" [expr {int($seconds) / 60}] [expr {int($seconds) % 60}]]
+    set memory_text [format "%.1f GB" [expr {$measured(rss_kb) / 1048576.0}]]
+    set run_date [clock format [file mtime $time_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+
+    # ------------------------------------------------------------ run deck
+    # A run that failed early may have no deck, so its conditions stay unknown.
+    set run_folder [file join $run_path spec $bench $corner]
+    set conditions "not written"
+    set slice "unknown"
+    if {[file readable [file join $run_folder run.sp]]} {
+        if {[regexp {^\* run at ([^\n]+)} [read_text [file join $run_folder run.sp]] -> text]} {
+            set conditions $text
+        }
+    }
+    if {[file readable [file join $run_folder cells.spice]]} {
+        if {[regexp {\n\* slice, extracted by Magic\n} [read_text [file join $run_folder cells.spice]]]} {
+            set slice extracted
+        } else {
+            set slice schematic
+            set failure [string trimleft "$failure; the run's cells.spice holds no extracted slice" "; "]
+        }
+    }
+
+    # The commit is taken before the run, because a long run can outlast it
+    set commit_lines [split [string trim [read_text $commit_path]] "\n"]
+    set commit [lindex $commit_lines 0]
+    if {![regexp {^[0-9a-f]{7,}$} $commit]} {
+        puts stderr "record_macro_read: $commit_path does not start with a commit hash"
         exit 1
     }
-    set measured($key) $value
-}
-set clock_fields [split $measured(wall) :]
-if {[llength $clock_fields] == 3} {
-    lassign $clock_fields hours minutes seconds
-} else {
-    set hours 0
-    lassign $clock_fields minutes seconds
-}
-set seconds [expr {3600 * [scan $hours %d] + 60 * [scan $minutes %d] + [scan $seconds %f]}]
-set wall_text [format "%d min %02d s" [expr {int($seconds) / 60}] [expr {int($seconds) % 60}]]
-set memory_text [format "%.1f GB" [expr {$measured(rss_kb) / 1048576.0}]]
-set run_date [clock format [file mtime $time_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    if {[llength $commit_lines] > 1} { append commit " (uncommitted changes)" }
 
-# ------------------------------------------------------------ run deck
-# A run that failed early may have no deck, so its conditions stay unknown.
-set run_folder [file join $run_path spec $bench $corner]
-set conditions "not written"
-set slice "unknown"
-if {[file readable [file join $run_folder run.sp]]} {
-    if {[regexp {^\* run at ([^\n]+)} [read_text [file join $run_folder run.sp]] -> text]} {
-        set conditions $text
+    # ------------------------------------------------------------ runs list
+    set row [dict create ended $run_date commit $commit corner $corner conditions $conditions \
+        wall $wall_text memory $memory_text status $measured(status) slice $slice remark $failure]
+    foreach name {errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj} {
+        dict set row $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "-"}]
     }
-}
-if {[file readable [file join $run_folder cells.spice]]} {
-    if {[regexp {\n\* slice, extracted by Magic\n} [read_text [file join $run_folder cells.spice]]]} {
-        set slice extracted
-    } else {
-        set slice schematic
-        set failure [string trimleft "$failure; the run's cells.spice holds no extracted slice" "; "]
+    set line {}
+    foreach field $run_fields {
+        lappend line [string map {"\t" " " "\n" " "} [dict get $row $field]]
     }
+    set channel [open $runs_path a]
+    puts $channel [join $line "\t"]
+    close $channel
 }
-
-# The commit is taken before the run, because a long run can outlast it
-set commit_lines [split [string trim [read_text $commit_path]] "\n"]
-set commit [lindex $commit_lines 0]
-if {![regexp {^[0-9a-f]{7,}$} $commit]} {
-    puts stderr "record_macro_read: $commit_path does not start with a commit hash"
-    exit 1
-}
-if {[llength $commit_lines] > 1} { append commit " (uncommitted changes)" }
-
-# ------------------------------------------------------------ runs list
-set row [dict create ended $run_date commit $commit corner $corner conditions $conditions \
-    wall $wall_text memory $memory_text status $measured(status) slice $slice remark $failure]
-foreach name {errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj} {
-    dict set row $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "-"}]
-}
-set line {}
-foreach field $run_fields {
-    lappend line [string map {"\t" " " "\n" " "} [dict get $row $field]]
-}
-set channel [open $runs_path a]
-puts $channel [join $line "\t"]
-close $channel
 
 set runs {}
 set line_number 0
@@ -188,4 +197,4 @@ set channel [open $output_path w]
 puts -nonewline $channel $text
 close $channel
 
-if {$failure ne "" || [dict get $row errors] ne "0"} { exit 1 }
+if {$adding && ($failure ne "" || [dict get $row errors] ne "0")} { exit 1 }
