@@ -13,7 +13,7 @@ CONFIG   := signoff/sacrbl.toml
 JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.2 * 1024 * 1024)); \
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots flow clean
+.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots flow energy-table clean
 
 all: netlist stimulus rtl layout
 
@@ -89,6 +89,7 @@ flow:
 # ------------------------------------------------------------ benches and tests
 unit-tests: build/march_ctrl_tb.vvp
 	$(TCLSH) tests/test_read_check.tcl
+	$(TCLSH) tests/test_energy_table.tcl
 	vvp -n build/march_ctrl_tb.vvp | tee build/march_ctrl_tb.log
 	grep -q '^failures = 0$$' build/march_ctrl_tb.log
 	grep -q '^unknown_outputs = 0$$' build/march_ctrl_tb.log
@@ -102,6 +103,8 @@ build/march_ctrl_tb.vvp: tb/march_ctrl_tb.sv rtl/march_ctrl.sv
 # line and lists the missed rows itself; make test stays the gate.
 read: all
 	@mkdir -p build
+	@echo "read: the 16 by 16 bench (8 column pairs, extracted slice in each) through benches/read.seq at tt,"
+	@echo "read: one ngspice run of about 10 to 15 minutes and 3.5 GB, which prints nothing until it ends"
 	@signoff sim $(CONFIG) read --corner tt --out build/read 2>&1 | tee build/read.log; \
 	    grep -q '^read tt: errors=[0-9]' build/read.log || { echo "read: the read bench did not run to its figures"; exit 1; }; \
 	    if grep -q ', missed ' build/read.log; then \
@@ -144,16 +147,52 @@ macro-read: $(addprefix macro-read-,$(MACRO_CORNERS))
 
 macro-read-%: all
 	@mkdir -p build/macro_read
-	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > build/macro_read/$*.commit
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . ':!doc/macro_read_runs.tsv' ':!doc/macro_read.md'; } > build/macro_read/$*.commit
 	/usr/bin/time -v -o build/macro_read/$*.time signoff sim benches/macro/macro.toml macro_read \
 	    --corner $* --out build/macro_read/$* > build/macro_read/$*.log 2>&1; cat build/macro_read/$*.log
 	flock doc/macro_read_runs.tsv $(TCLSH) scripts/record_macro_read.tcl build/macro_read/$*.log \
 	    build/macro_read/$*.time build/macro_read/$*.commit build/macro_read/$* $* \
 	    doc/macro_read_runs.tsv doc/macro_read.md
 
+# Energy of every switched node of the read bench's worst cycle at tt,
+# outside CI: the table's tests, one run of the energy bench (about 21
+# minutes and 3.3 GB on one core) and the table in doc/read_energy_table.md.
+# The bench takes its capacitance snapshots in cycle ENERGY_CYCLE, and the
+# table refuses a run whose worst read cycle is another. signoff sim exits
+# non-zero while read energy misses its row, so the run is judged by its
+# figures line.
+ENERGY_DIR   ?= build/energy
+ENERGY_CYCLE ?= 26
+
+energy-table: all
+	$(TCLSH) tests/test_energy_table.tcl
+	@mkdir -p $(ENERGY_DIR)
+	signoff extract signoff/slice.toml slice
+	$(TCLSH) scripts/energy_table.tcl probes benches/energy/energy_nodes.sp build/extracted/slice.spice \
+	    $(ENERGY_CYCLE) $(ENERGY_DIR)/energy_probes.sp
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > $(ENERGY_DIR)/energy.commit
+	@signoff sim benches/energy/energy.toml energy_nodes --corner tt -D energy_dir=$(ENERGY_DIR) \
+	    --out $(ENERGY_DIR)/sim > $(ENERGY_DIR)/sim.log 2>&1; cat $(ENERGY_DIR)/sim.log; \
+	    grep -q '^energy_nodes tt: errors=[0-9]' $(ENERGY_DIR)/sim.log || \
+	    { echo "energy-table: the energy bench did not run to its figures"; exit 1; }
+	$(TCLSH) scripts/energy_table.tcl table $(ENERGY_DIR)/sim/spec/energy_nodes/tt benches/read.seq \
+	    $(ENERGY_DIR)/energy.commit doc/read_energy_table.md
+
 # Datasheet figures from a sign-off run's folder, matplotlib in a venv
 SIGNOFF_OUT ?= build/signoff/sacrbl
 PLOT_VENV   := build/venv
+
+# The steering side line around one read of the macro read runs of two
+# corners, read 16 of benches/macro/macro_read.seq (30R after 0L) unless SIDE_CYCLE
+# says otherwise
+SIDE_CYCLE   ?= 16
+SIDE_CORNERS ?= ss_cold sf_1v62_cold
+
+side-plot:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib numpy
+	$(PLOT_VENV)/bin/python scripts/plot_side_line.py $(SIDE_CYCLE) doc/figures/macro_side_line.png \
+	    $(foreach corner,$(SIDE_CORNERS),"$(corner)=build/macro_read/$(corner)/spec/macro_read/$(corner)/macro_read.dat")
 
 plots:
 	python3 -m venv $(PLOT_VENV)

@@ -10,7 +10,9 @@ unmet. Of the 6.25 pJ, 3.15 pJ is drawn by the sense amplifiers and the
 RVSS switches, whose device sizes are being drawn and were not changed here,
 and about 0.9 pJ more goes into the gates of those two blocks and of the
 reference, on the control lines that drive them. Section 6 gives what would
-close the rest.
+close the rest. Section 8 takes the worst cycle of the extracted slice apart
+node by node and puts the floor of a circuit that meets every other row at
+about 6.4 pJ, above the specification's 4.0 pJ.
 
 Every figure below is the worst read cycle without a write, rising edge to
 rising edge, of the read bench at the named corner, on the schematic. The
@@ -244,3 +246,194 @@ No fourth attempt was made. Section 6 still holds: the sense amplifiers, the
 RVSS switches and the control lines into the pairs take more than the
 specification's 4.0 pJ on their own, and only a change inside those cells,
 each now drawn, can bring the row within reach.
+
+## 8 The worst cycle node by node
+
+### 8.1 The table
+
+The energy bench (benches/energy/energy_nodes.sp) is the read bench's top,
+stimulus and figures with every node of the macro saved. It stops every
+0.5 ns through one read cycle and prints the capacitance matrix of every
+device there, the gate, overlap and junction capacitances that ngspice gives
+for each BSIM4 device at that operating point. scripts/energy_table.tcl adds
+the extracted capacitances of the slice and the wire capacitors of the
+generated netlists, follows the charge on each node as its own voltage and
+those of its neighbours move, and counts it as drawn from the node's group
+while the node rises or a conducting pull-up holds it. A read bitline draws
+only while PRE_B is low and a share capacitor never, since its charge comes
+from the bitline. Each group's VDD net takes back the charge of its plates
+(wells, sources and wire on the supply) as the nodes rise and gives it as
+they fall. `make energy-table` runs the table's tests, the bench at tt and
+the generator, and writes the table to doc/read_energy_table.md, which is
+generated and is regenerated on whatever circuit the tree holds. The bench
+takes its snapshots in cycle ENERGY_CYCLE (26 by default), and the generator
+refuses a run whose worst read cycle is another.
+
+The figures in this section come from one run of the energy bench (signoff
+sim at tt, extracted slice, commit b7fb7cf), which took 20.5 minutes and
+3.3 GB on one core, and the generator 35 s more. The worst read cycle is cycle 26, the
+read of row 9 on the right just after row 9 on the left, with Q going from
+A5 to 5A (four bits rise). The next cycle's inputs change 1.0 ns before its
+edge and pass the open latches inside cycle 26, so that the next read's side
+change, the next write's data and write address, and the RVSS lines of the
+new side all switch in this cycle. It takes 8.099 pJ. The README's read
+bench gives 8.11 pJ, and a run of the energy bench with its stops in another
+cycle gave 8.107 pJ for cycle 26, so the stops move the figure by 0.1%.
+
+### 8.2 Agreement with the meters
+
+The table below sets each group's nodes against the meters of the same
+cycle in the same run.
+
+| Group | Nodes, pJ | Meter, pJ | Nodes over meter |
+|---|---|---|---|
+| latch | 1.181 | 1.107 | +6.7% |
+| decoder | 0.590 | 0.557 | +5.9% |
+| control | 2.338 | 2.210 | +5.8% |
+| precharge | 0.279 | 0.282 | -1.1% |
+| reference | 0.264 | 0.227 | +16% |
+| switch | 1.403 | 1.324 | +6.0% |
+| sense | 2.543 | 2.282 | +11% |
+| write | 0.083 | 0.086 | -3.5% |
+| array | -0.007 | 0.023 | -0.030 pJ |
+| total | 8.674 | 8.099 | +7.1% |
+
+The nodes account for the whole cycle, and overstate it by 0.58 pJ. The
+table leaves short-circuit and leakage current out, which would put the
+meters above the nodes, so the capacitance model itself reads high by 7% or
+more. The cause was found on a four-stage inverter chain of the kit's
+devices (tapered 1, 2, 4 and 8 um, 50 fF at the end), run in ngspice
+directly with a supply source on each stage and the same snapshots. The
+three stages loaded by gates came out 17 to 18% above their own supply's
+charge (11.6, 23.1 and 46.0 fC against 9.9, 19.6 and 38.9 fC), the stage
+loaded by 50 fF of wire 4% above (118.9 against 114.0 fC). The transistors'
+intrinsic transcapacitances are taken at the snapshots, where the
+conducting device of each stage is in its linear region, while the drain
+moves with that device in saturation, where they are much smaller. The same
+chain with those transcapacitances left out came within 3%, but on the read
+cycle that changes the total by 0.05 pJ only and puts the precharge group
+26% above its meter, since the input pair's coupling to the bitlines goes
+with them, so the table keeps the whole matrix.
+Wire-loaded nodes are therefore the most exact rows, and the sense
+amplifier's internal nodes and the gate-loaded chains the least. The parts
+below are the table's, and the savings taken from them may read up to about
+10% high.
+
+### 8.3 Where the energy goes
+
+The table below sums the nodes by the parts that the candidates act on
+(drawn, pJ, from doc/read_energy_table.md).
+
+| Part | Cell | pJ |
+|---|---|---|
+| StrongARM internal nodes (XL, XR, OUTL, OUTR, TAIL) | sense_amp | 1.49 |
+| PRE_B, SAE and C_SHARE lines | control | 1.08 |
+| RVSS lines and the read stacks they lift | rvss_switch | 1.03 |
+| Control and SAE timing chains and predrivers | control, sae_delay | 0.89 |
+| Steering, SR latch and Q driver input | sense_amp | 0.72 |
+| Input latches and their outputs, next cycle's data and addresses | input_latch | 0.50 |
+| REF_EN, LFT_EN and RGT_EN lines | control | 0.40 |
+| Read decoder and wordline | row_decoder | 0.39 |
+| RVSS switch predrivers | rvss_switch | 0.36 |
+| Latch clock pair | input_latch | 0.36 |
+| SIDE_S line | input_latch | 0.35 |
+| Q outputs, four rising into 20 fF and a kit input | sense_amp | 0.32 |
+| Read bitlines, restored while PRE_B is low | precharge | 0.28 |
+| Reference share gates and capacitors | reference | 0.26 |
+| Write decoder, from the next write address | row_decoder | 0.21 |
+| Write driver inputs, from the next data | write_driver | 0.08 |
+
+The excess over 4.0 pJ is carried by four cells. The sense amplifiers take
+2.28 pJ on their meter, the control block and SAE delay 2.21 pJ, the RVSS
+switches 1.32 pJ and the input latches 1.11 pJ, 6.9 pJ together. The lines
+that the control block drives into the pairs are mostly wire. PRE_B is
+115 fF (64 fF of it wire and the slice's drawn couplings, 45 fF of gates in
+the pairs), SAE 110 fF (72 fF wire) and C_SHARE 83 fF (54 fF wire), and
+their drivers' own drains add only 6 to 10 fF each. An RVSS line is 33 fF (18 fF
+of wire, 13 fF of read-stack junctions and 4 fF of its driver's drain),
+with 13 fF more on the node between the held-off stacks that stand for the
+rows outside the tile.
+
+### 8.4 The candidates
+
+Each row of the table of candidates in the plan is set below against this
+circuit. Savings are for the worst cycle, from the table.
+
+| Candidate | Part now, pJ | Saving, pJ | Cost or limit |
+|---|---|---|---|
+| RVSS lines of a pair share their charge at a side change | 1.03 | 0.35 (half of 1.03, less 0.15 for the share line across the pairs, its gates and the edge detector) | the switch must leave the line floating during the share, and the share must end inside the 1.0 ns of the late side change, before the wordline rises |
+| RVSS predriver sized to the line driver | 0.36 | 0.1 (line driver's NMOS halved) | the halved NMOS doubles the line's drop under a read-1 current from about 20 mV, which takes read-1 current |
+| Control drivers and timing chains loaded to their real loads | 0.89 (chains and predrivers), 1.48 (lines) | 0.25 (predrivers halved, delay stages current-starved) | the lines themselves, 1.35 pJ of wire and pair gates, stay, and the drivers must still drive the 16-pair macro, which has twice the bench's load |
+| StrongARM internal nodes and the steering | 2.21 | 0.5 (input pair 4 to 2.5 um, no reset on XL and XR, minimum output inverters and steering) | offset sigma rises about 1.26 times, from 4.6 to about 5.8 mV at tt, under the 6.5 mV target. A latch without XL and XR reset must show no memory on the offset bench, and SAE to Q, which the macro needs shorter, grows |
+| Read-1 swing set from the margins | 0.17 (four read-1 bitlines restored by 0.54 V each) | 0.015 | the ff 1.62 V, 85 C crossing leaves 27.7 mV above the 75 mV margin, about 9% of its swing with a reference drop near 200 mV there. A reference drop that tracks the cell current would allow about 0.06 |
+| Input latches and their clock | 0.36 (clock), 0.50 (latches) | 0.05 (clocked devices narrowed) | the worst cycle comes before a write, so latches gated by WE save nothing in it |
+
+The plan's estimates were higher for the control drivers (up to 1.2 pJ) and
+for the read-1 swing (0.2 pJ). The control lines are mostly drawn wire and
+pair gates, which no driver sizing removes, and the read-1 swing is held by
+the crossing at ff, 1.62 V, 85 C, where dv_read1 is 102.7 mV.
+
+The table shows one saving that is in no candidate. The next cycle's data
+and write address pass the open latches inside the worst read cycle and
+switch the write decoder's predecode and the write drivers' inputs there,
+which takes 0.18 pJ on D0_Q to D7_Q, about 0.1 pJ inside the latches,
+0.21 pJ in the write decoder and 0.08 pJ in the write drivers. With a master-slave pair in
+place of each transparent data and write-address latch, its slave clocked
+only at the rising edge of a write cycle (a clock gated by WE), the next
+value would ripple only inside the master during the read cycle, and the
+outputs and their loads would move into the write cycle, which has no row.
+That takes about 0.45 pJ out of the worst read cycle, net of about 0.1 pJ of
+added clock load.
+
+### 8.5 The floor
+
+The table below takes each group from its meter and removes every saving of
+section 8.4 and that of the edge-triggered data and write address, each of
+which keeps a circuit that meets every other row.
+
+| Group | Meter, pJ | Removed, pJ | Floor, pJ | What stays |
+|---|---|---|---|---|
+| sense | 2.28 | 0.50 | 1.78 | the four internal nodes reset every cycle, the SR latch and the 0.32 pJ of Q load |
+| control | 2.21 | 0.25 | 1.96 | PRE_B, SAE, C_SHARE, REF_EN and the side enables across 8 pairs, the timing chains |
+| switch | 1.32 | 0.45 | 0.87 | half the RVSS line swing and the predrivers |
+| latch | 1.11 | 0.23 | 0.88 | the latch clock, the read address and the 94 fF SIDE_S line |
+| decoder | 0.56 | 0.21 | 0.35 | the read wordline (67 fF) and its decoder |
+| precharge | 0.28 | 0.02 | 0.26 | read-1 restore and the reference drop |
+| reference | 0.23 | 0 | 0.23 | share gates and PREDIS |
+| write | 0.09 | 0.08 | 0.01 | |
+| array | 0.02 | 0 | 0.02 | |
+| total | 8.10 | 1.74 | 6.36 | |
+
+The floor is about 6.4 pJ, and with every saving half as large again it
+still comes to 5.5 pJ. It lies above the specification's 4.0 pJ. On this
+architecture and the specification's bench the read energy row is out of
+reach, because the drawn control lines into the pairs, the RVSS lines that
+the reference technique toggles at every side change, the sense amplifier
+and the 94 fF side line alone take more than 4.0 pJ. The side-line repair now
+under way adds a buffered line, which will raise the latch group, not lower
+it.
+
+### 8.6 Attempts 4 and 5 proposed
+
+Two attempts are proposed, each on the circuit that the sense amplifier,
+control-driver and side-line changes leave, each followed by the energy
+table and the read bench at every corner and the crossings:
+
+- Attempt 4, the sense amplifier. Input pair 2.5 um wide, XL and XR left
+  without reset if the offset bench shows no memory, minimum output
+  inverters and steering. Expected saving 0.5 pJ. It costs offset margin
+  (about 5.8 mV sigma against the 6.5 mV target and the specification's
+  8 mV) and SAE to Q time, so it must be weighed against the staged tail
+  that the macro's access needs, and it is redrawn and re-extracted.
+- Attempt 5, the RVSS lines and the input path. Charge sharing between the
+  two RVSS lines of a pair at a side change, the line driver's NMOS halved
+  with its predriver, and master-slave data and write-address latches.
+  Expected saving 0.9 pJ (0.35, 0.1 and 0.45 net of the added clock load).
+  It costs an edge detector on LFT_EN gated by RE, a share line across the
+  pairs, a line driver that can float, a setup of RA[0] that must hold the
+  share, and a later start of the write decode.
+
+Both together would bring the worst cycle to about 6.7 pJ from the present
+8.1 pJ, still above 4.0 pJ, and would be the analysis that the row's
+out-of-reach request needs beside the three recorded attempts.
+
