@@ -47,7 +47,8 @@ XLQ15 Q15 VSS VSS VB VB QB15 sky130_fd_sc_hd__buf_2
 save v(vdd) v(clk) v(xdut.sae) i(vmacro)
 + v(xdut.vdd_latch) v(xdut.vdd_dec) v(xdut.vdd_ctl) v(xdut.vdd_pre) v(xdut.vdd_ref)
 + v(xdut.vdd_sw) v(xdut.vdd_sa) v(xdut.vdd_wd) v(xdut.vdd_array)
-+ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.side_s) v(xdut.lft_en)
++ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.side_s) v(xdut.lft_en) v(xdut.rgt_en)
++ v(xdut.wen) v(xdut.wa0_q) v(xdut.wwl_en) v(xdut.lclkb) v(xdut.lclkd)
 + v(xdut.ref_en_l) v(xdut.ref_en_r) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3)
 + v(xdut.xp0.xsl.xsa_dl) v(xdut.xp0.xsl.xsa_dr) v(xdut.xp0.xsl.xsa_qi)
 + v(xdut.xp15.xsl.xsa_dl) v(xdut.xp15.xsl.xsa_dr) v(xdut.xp15.xsl.xsa_qi)
@@ -75,7 +76,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata window.dat v(vdd) v(clk) v(xdut.sae) i(vmacro)
 + i_latch i_decoder i_control i_precharge i_reference i_switch i_sense i_write i_array
-+ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.side_s) v(xdut.lft_en)
++ v(xdut.pre_b) v(xdut.c_share) v(xdut.rwl_en) v(xdut.done) v(xdut.side_s) v(xdut.lft_en) v(xdut.rgt_en)
++ v(xdut.wen) v(xdut.wa0_q) v(xdut.wwl_en) v(xdut.lclkb) v(xdut.lclkd)
 + v(xdut.ref_en_l) v(xdut.ref_en_r) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3)
 + v(xdut.xp0.xsl.xsa_dl) v(xdut.xp0.xsl.xsa_dr) v(xdut.xp0.xsl.xsa_qi)
 + v(xdut.xp15.xsl.xsa_dl) v(xdut.xp15.xsl.xsa_dr) v(xdut.xp15.xsl.xsa_qi)

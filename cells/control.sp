@@ -7,7 +7,7 @@
 * PREDIS device has been turned off.
 
 .subckt control CLK RE WE SIDE SAE WLOFF DONE PRE_B_FAR PRE_B START C_SHARE
-+ RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R VDD VSS
++ RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R SIDE_S VDD VSS
 
 * ------------------------------------------------------------ clock
 XCK1N CLK_B CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -23,12 +23,12 @@ XSD1N SAD1  SAE   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.12
 XSD1P SAD1  SAE   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSD2N SAD2  SAD1  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD2P SAD2  SAD1  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPON1 PBN   CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPON2 PBN   SAD2  VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPON1 PBN   CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XPON2 PBN   SAD2  VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XPOP1 PBP   CLK   VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.252 pd=3.94 ps=2.14
 XPOP2 PBN   SAD2  PBP VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.252 as=0.487 pd=2.14 ps=3.94
 XPRBN PRE_B PBN   VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XPRBP PRE_B PBN   VDD VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 16 precharges, 16 references and 80 um of line
+XPRBP PRE_B PBN   VDD VDD sky130_fd_pr__pfet_01v8 W=7.0  L=0.15 ad=2.03  as=2.03  pd=14.58 ps=14.58 $ 210 fF in the macro, and its rise starts the read
 
 * ------------------------------------------------------------ share pulse
 * PRE_B_FAR rises slowly at the end of its line, so two inverters square it
@@ -64,7 +64,7 @@ XRW1N RWN PRE_B_FAR RW1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.
 XRW2N RW1 RE        RW2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.189 pd=1.56 ps=1.56
 XRW3N RW2 WLOFFB    VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.365 pd=1.56 ps=3.10
 XRWON RWL_EN RWN    VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRWOP RWL_EN RWN    VDD VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XRWOP RWL_EN RWN    VDD VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 13 fF decoder enable, strong so the wordline ends promptly
 
 * ------------------------------------------------------------ write pulse
 * Starts four stages after DONE so the sense decision is made before a write
@@ -95,26 +95,59 @@ XWE6N WE6 WE5  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd
 XWE6P WE6 WE5  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWE7N WE7 WE6  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWE7P WE7 WE6  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XWP1P WPN WS   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XWP2P WPN WE7  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XWP3P WPN WE   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XWP1N WPN WS   WP1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56
-XWP2N WP1 WE7  WP2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.189 pd=1.56 ps=1.56
-XWP3N WP2 WE   VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.189 as=0.365 pd=1.56 ps=3.10
+XWP1P WPN WS   VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XWP2P WPN WE7  VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XWP3P WPN WE   VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XWP1N WPN WS   WP1 VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.30  pd=4.58 ps=2.30
+XWP2N WP1 WE7  WP2 VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.30  as=0.30  pd=2.30 ps=2.30
+XWP3N WP2 WE   VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.30  as=0.58  pd=2.30 ps=4.58
 XWWON WWL_EN WPN VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWWOP WWL_EN WPN VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWNON WEN    WPN VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 write drivers, three gates each
-XWNOP WEN    WPN VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWWOP WWL_EN WPN VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13 fF decoder enable
+XWNON WEN    WPN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XWNOP WEN    WPN VDD VDD sky130_fd_pr__pfet_01v8 W=5.0 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 write drivers, four gates each, and line, 160 fF
 
 * ------------------------------------------------------------ side enables
 XSB1N SB   SIDE VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XSB1P SB   SIDE VDD VDD sky130_fd_pr__pfet_01v8 W=1.3  L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XSB2N SBUF SB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB2P SBUF SB   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLFN  LFT_EN SB   VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLFP  LFT_EN SB   VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRGN  RGT_EN SBUF VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRGP  RGT_EN SBUF VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB2N SBUF SB   VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XSB2P SBUF SB   VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XLFN  LFT_EN SB   VSS VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
+XLFP  LFT_EN SB   VDD VDD sky130_fd_pr__pfet_01v8 W=3.5  L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 110 fF, settles the RVSS lines of a late side change
+XRGN  RGT_EN SBUF VSS VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
+XRGP  RGT_EN SBUF VDD VDD sky130_fd_pr__pfet_01v8 W=3.5  L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* ------------------------------------------------------------ output side
+* SIDE_S steers the sense amplifiers' outputs into their SR latches, which
+* hold Q only while DL and DR are both low. The side latch is therefore open
+* only while SAE and SAD4 are both low, so it closes as SAE rises and opens
+* four stages after SAE falls, once DL and DR have reset. The side settles
+* in the low clock phase, or just after the edge for a late RA[0].
+XSD3N SAD3  SAD2  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P SAD3  SAD2  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSD4N SAD4  SAD3  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD4P SAD4  SAD3  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSO1P SOA   SAE   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
+XSO2P SOPEN SAD4  SOA VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
+XSO1N SOPEN SAE   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSO2N SOPEN SAD4  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSC1N SHUT  SOPEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSC1P SHUT  SOPEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* side latch, SX = LFT_EN while open
+XSI1P SIA   SB    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
+XSI2P SX    SHUT  SIA VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
+XSI2N SX    SOPEN SIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.063 pd=1.42 ps=1.14
+XSI1N SIN   SB    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.063 as=0.122 pd=1.14 ps=1.42
+XSKP  SY    SX    VDD VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ keeper inverter, also the predriver
+XSKN  SY    SX    VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSF1P SFP   SY    VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.063 as=0.122 pd=1.14 ps=1.42
+XSF2P SX    SOPEN SFP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.063 pd=1.42 ps=1.14
+XSF2N SX    SHUT  SFN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.063 pd=1.42 ps=1.14
+XSF1N SFN   SY    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.063 as=0.122 pd=1.14 ps=1.42
+
+* side line driver
+XSSP  SIDE_S SY   VDD VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 16 steering inputs and line, 190 fF
+XSSN  SIDE_S SY   VSS VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ------------------------------------------------------------ RVSS enables
 * Both columns are lifted while RE is low, which also holds the idle array's

@@ -208,22 +208,27 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
         append text "[format %-7s $meter] VDD [format %-9s $net] $supply_meter_ohm\n"
     }
     append text "\n* latch clock, one pair for every input latch, LCLKD taken from LCLKB\n"
-    append text "XLCKBP LCLKB CLK   VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8_hvt W=2.52 L=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62\n"
+    append text "XLCKBP LCLKB CLK   VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8_hvt W=2.52 L=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 \$ 55 fF in the macro (30 latches, their line and the LCLKD driver)\n"
     append text "XLCKBN LCLKB CLK   VSS       VSS       sky130_fd_pr__nfet_01v8     W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10\n"
-    append text "XLCKDP LCLKD LCLKB VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8_hvt W=5.04 L=0.15 ad=1.462 as=1.462 pd=10.58 ps=10.58\n"
+    append text "XLCKDP LCLKD LCLKB VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8_hvt W=5.04 L=0.15 ad=1.462 as=1.462 pd=10.58 ps=10.58 \$ 60 fF in the macro (30 latches and their line)\n"
     append text "XLCKDN LCLKD LCLKB VSS       VSS       sky130_fd_pr__nfet_01v8     W=2.52 L=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62\n"
     append text "\n* input latches\n"
     set pins [concat RE WE [ports RA 6] [ports WA 6] [ports D $pairs]]
     foreach pin $pins {
-        append text "XI$pin $pin LCLKB LCLKD ${pin}_Q VDD_LATCH VSS input_latch\n"
+        set output [expr {$pin eq "WA0" ? "WA0_L" : "${pin}_Q"}]
+        append text "XI$pin $pin LCLKB LCLKD $output VDD_LATCH VSS input_latch\n"
     }
-    append text "\n* side for the output steering, held from the falling edge to the next\n"
-    append text "* rising edge: the clock pair swapped, so it is transparent while CLK is high\n"
-    append text "XISIDE LFT_EN LCLKD LCLKB SIDE_S VDD_LATCH VSS input_latch\n"
+    # WA0_Q carries the side input of every write driver, about 130 fF in
+    # the macro, far more than an input latch's output stage can drive.
+    append text "\n* write side buffer\n"
+    append text "XWSBP WA0_B WA0_L VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58\n"
+    append text "XWSBN WA0_B WA0_L VSS       VSS       sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58\n"
+    append text "XWSQP WA0_Q WA0_B VDD_LATCH VDD_LATCH sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 \$ 16 write drivers and line, 130 fF\n"
+    append text "XWSQN WA0_Q WA0_B VSS       VSS       sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58\n"
 
     append text "\n* control and SAE timing\n"
     append text [wrap [list XCTL CLK RE_Q WE_Q RA0_Q SAE WLOFF DONE PRE_B PRE_B START C_SHARE \
-        RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R VDD_CTL VSS control]]
+        RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R SIDE_S VDD_CTL VSS control]]
     append text "\nXSAE PRE_B START RE_Q WLOFF DONE SAE VDD_CTL VSS sae_delay\n"
 
     append text "\n* decoders\n"
@@ -267,7 +272,7 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
         }
     }
 
-    set latches [expr {[llength $pins] + 1}]
+    set latches [llength $pins]
     append text "\n* latch clock wire past $latches latches\n"
     foreach line {LCLKB LCLKD} {
         append text [wire_cap CW$line $line VSS [expr {$latches * $latch_clock_wire_ff}]]
