@@ -209,7 +209,7 @@ proc check {sequence_path bits data_path {split 0} {side_wanted 0}} {
 
         # The steering side must reach 90% of its swing before SAE and stay
         # there until SAE falls. It is searched from the previous falling
-        # edge, where the side latch closes.
+        # edge of CLK, half a cycle before this read's inputs are captured.
         if {$side_wanted} {
             set from [expr {$edge - $period / 2}]
             set level [expr {$side ? 0.9 * $vdd : 0.1 * $vdd}]

@@ -192,10 +192,35 @@ proc pair_netlist {name rows extra_rows} {
     return $text
 }
 
+# ------------------------------------------------------------ absent pair
+# The blocks of a column pair without its cells, on a top's control lines,
+# so that a top with fewer pairs loads its lines as the macro does. Its
+# column lines carry the wire and junctions of all 32 rows.
+proc pair_load_netlist {} {
+    global pair_supplies
+    set text [header pair_load.sp "column pair's blocks without cells"]
+    append text "\n"
+    append text [wrap [concat .subckt pair_load REF_EN_L REF_EN_R LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE \
+        WSIDE WEN D $pair_supplies VSS]]
+    append text "\n\n"
+    append text "XSA   RBL_L RBL_R SAE SIDE Q VDD_SA VSS sense_amp\n"
+    append text "XREF  RBL_L RBL_R LFT_EN RGT_EN C_SHARE PRE_B VDD_REF VSS reference\n"
+    append text "XSWL  REF_EN_L RVSS_L VDD_SW VSS rvss_switch\n"
+    append text "XSWR  REF_EN_R RVSS_R VDD_SW VSS rvss_switch\n"
+    append text "XPRE  RBL_L RBL_R PRE_B VDD_PRE precharge\n"
+    append text "XWD   D WSIDE WEN WBL_L WBLB_L WBL_R WBLB_R VDD_WD VSS write_driver\n"
+    append text "CQ    Q VSS 20f\n"
+    append text "\n* column wire and held-off read stacks and pass gates of 32 rows\n"
+    append text [column_wire 32]
+    append text [held_off_rows 32 VDD_ARRAY]
+    append text "\n.ends pair_load\n"
+    return $text
+}
+
 # ------------------------------------------------------------ top
 # pairs column pairs of rows cells; wordlines carry extra_columns more columns
 # as lumped gate loads. bits is the word width seen at the pins.
-proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_rows 0}} {
+proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_rows 0} {absent_pairs 0}} {
     global rwl_wire_ff wwl_wire_ff tile_rows control_wire_ff stub_wire_ff q_wire_ff
     global supply_groups pair_supplies
     global latch_clock_wire_ff supply_meter_ohm
@@ -243,6 +268,16 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
         append text "\n"
     }
 
+    if {$absent_pairs > 0} {
+        append text "\n* $absent_pairs absent pairs on the control lines, with their data latches\n"
+        for {set pair 0} {$pair < $absent_pairs} {incr pair} {
+            append text "XIDA$pair VSS LCLKB LCLKD DA${pair}_Q VDD_LATCH VSS input_latch\n"
+            append text [wrap [concat XA$pair REF_EN_L REF_EN_R LFT_EN RGT_EN C_SHARE PRE_B SAE SIDE_S \
+                WA0_Q WEN DA${pair}_Q $pair_supplies VSS pair_load]]
+            append text "\n"
+        }
+    }
+
     set columns [expr {2 * $pairs}]
     set all_columns [expr {$columns + $extra_columns}]
     append text "\n* wordline wire of $all_columns columns, less those in the tiles\n"
@@ -272,14 +307,15 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
         }
     }
 
-    set latches [llength $pins]
+    set latches [expr {[llength $pins] + $absent_pairs}]
     append text "\n* latch clock wire past $latches latches\n"
     foreach line {LCLKB LCLKD} {
         append text [wire_cap CW$line $line VSS [expr {$latches * $latch_clock_wire_ff}]]
     }
 
-    append text "\n* control line wire across $pairs pairs\n"
-    set line_ff [expr {$pairs * $control_wire_ff + $stub_wire_ff}]
+    set spanned [expr {$pairs + $absent_pairs}]
+    append text "\n* control line wire across $spanned pairs\n"
+    set line_ff [expr {$spanned * $control_wire_ff + $stub_wire_ff}]
     foreach line {PRE_B C_SHARE SAE SIDE_S LFT_EN RGT_EN REF_EN_L REF_EN_R WEN WA0_Q} {
         append text [wire_cap CW$line $line VSS $line_ff]
     }
@@ -301,24 +337,52 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
 # run. Nets inside the slice carry the names of its extracted layout (XL0_Q,
 # XSA_QI), which are labelled in its top cell, because signoff renames
 # schematic paths only for a cell placed at a deck's top level.
-proc init_netlist {name description pairs rows} {
-    set text [header ${name}_init.sp $description]
-    append text "\n"
+# the node of each latch that the start state forces to 0
+proc start_nodes {pairs rows} {
+    set nodes {}
     for {set pair 0} {$pair < $pairs} {incr pair} {
-        set nodes {}
         for {set row 0} {$row < $rows} {incr row} {
             foreach side {l r} {
                 if {$row < 4} {
-                    set cell "xdut.xp$pair.xsl.x$side${row}_"
+                    lappend nodes "xdut.xp$pair.xsl.x$side${row}_q"
                 } else {
-                    set cell "xdut.xp$pair.x$side$row."
+                    lappend nodes "xdut.xp$pair.x$side$row.q"
                 }
-                lappend nodes "v(${cell}q)=0"
             }
         }
-        lappend nodes "v(xdut.xp$pair.xsl.xsa_qi)=0"
-        append text [wrap [concat .ic $nodes]]
-        append text "\n"
+        lappend nodes "xdut.xp$pair.xsl.xsa_qi"
+    }
+    return $nodes
+}
+
+proc init_netlist {name description pairs rows} {
+    set text [header ${name}_init.sp $description]
+    append text "\n"
+    set nodes {}
+    foreach node [start_nodes $pairs $rows] {
+        lappend nodes "v($node)=0"
+        if {[string match *xsa_qi $node]} {
+            append text [wrap [concat .ic $nodes]]
+            append text "\n"
+            set nodes {}
+        }
+    }
+    return $text
+}
+
+# The whole macro's operating point spent most of an hour in gmin stepping
+# with 1,040 forced nodes, each of which ngspice handles at every load.
+# Bench switches hold the same nodes at 0 through the operating point
+# instead and open 0.3 ns into the run. Note that a switch on a misspelt
+# node makes a new node and fails silently, where .ic warns.
+proc start_netlist {name description pairs rows} {
+    set text [header ${name}_start.sp $description]
+    append text "\nVSTART START VSS PWL(0 {vdd} 0.3n {vdd} 0.35n 0)\n"
+    append text ".model start_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e15\n\n"
+    set k 0
+    foreach node [start_nodes $pairs $rows] {
+        append text "SSTART$k $node VSS START VSS start_switch\n"
+        incr k
     }
     return $text
 }
@@ -353,6 +417,8 @@ write_file $out_dir/bench16.sp        [top_netlist bench16 "16x16 bench slice of
 write_file $out_dir/pair4.sp          [pair_netlist pair4 4 28]
 write_file $out_dir/window16.sp       [top_netlist window16 "16x16 bench slice, rows 0 to 3 as cells" 8 pair4 4 16 16]
 write_file $out_dir/onepair.sp        [top_netlist onepair "one column pair with the macro periphery" 1 pair16 16 30]
+write_file $out_dir/pair_load.sp      [pair_load_netlist]
+write_file $out_dir/onepair_macro.sp  [top_netlist onepair_macro "one column pair, control lines loaded as the macro's" 1 pair16 16 30 0 15]
 write_file $out_dir/bench16_init.sp   [init_netlist bench16 "start state of the bench slice" 8 16]
 write_file $out_dir/window16_init.sp  [init_netlist window16 "start state of the window bench slice" 8 4]
 write_file $out_dir/onepair_init.sp   [init_netlist onepair "start state of the one-pair top" 1 16]
@@ -361,4 +427,4 @@ write_file $out_dir/macro_window_init.sp [init_netlist macro_window "start state
 write_file $out_dir/sacrbl.sp         [top_netlist sacrbl "64x16 register file, 32x32 array" 16 pair32 32 0]
 write_file $out_dir/column_load.sp     [column_load_netlist 28]
 write_file $out_dir/slice_cells.sp      [slice_schematic_netlist]
-write_file $out_dir/sacrbl_init.sp    [init_netlist sacrbl "start state of the macro" 16 32]
+write_file $out_dir/sacrbl_start.sp   [start_netlist sacrbl "start state of the macro" 16 32]

@@ -16,8 +16,8 @@ Vd    DS   0 PWL(0 0  0.95n 0  1.05n {vdd}  6.95n {vdd}  7.05n 0  16.95n 0  17.0
 Xbc   CLKS 0 0 VBB VBB CLK sky130_fd_sc_hd__buf_2
 Xbd   DS   0 0 VBB VBB D   sky130_fd_sc_hd__buf_2
 
-* latch clock pair as in the top, loaded by the clocked gates and line of the
-* other 30 latches
+* latch clock pair as in the top, loaded by the clocked gates and line of 30
+* more latches, one more than the macro now has
 XCKBP CLKB CLK  VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.52 L=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XCKBN CLKB CLK  0   0   sky130_fd_pr__nfet_01v8     W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XCKDP CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=5.04 L=0.15 ad=1.462 as=1.462 pd=10.58 ps=10.58

@@ -6,7 +6,7 @@
 .include $ROOT/netlist/slice.sp
 .include $ROOT/netlist/pair32.sp
 .include $ROOT/netlist/sacrbl.sp
-.include $ROOT/netlist/sacrbl_init.sp
+.include $ROOT/netlist/sacrbl_start.sp
 .include $ROOT/benches/stim/macro_read_stim.sp
 
 .param vb={vdd}

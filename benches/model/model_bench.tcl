@@ -5,10 +5,21 @@
 #
 # Usage, from the project's root, under signoff (it sets SIGNOFF_DIR,
 # SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD):
-#   tclsh benches/model/model_bench.tcl
+#   tclsh benches/model/model_bench.tcl [macro]
+#
+# With macro, the timing is measured on the one-pair top with its control
+# lines loaded as the macro's, and the model reads the macro read sequence.
+# That parameter set is compared with the whole macro's reads outside CI,
+# so no transistor read, offset search or March C- is run.
 
 set root [pwd]
 source [file join $root benches read_check.tcl]
+
+set macro [expr {[lindex $argv 0] eq "macro"}]
+if {[llength $argv] > 1 || ([llength $argv] == 1 && !$macro)} {
+    puts stderr "usage: model_bench.tcl \[macro\]"
+    exit 2
+}
 
 # Search and sampling settings
 set test_current     4e-6
@@ -117,14 +128,23 @@ proc edge_times {edge} {
 # The short read of the slice_read cycles needs nothing from the runs below,
 # so it runs beside them, on a thread of its own.
 set read_sequence [file join $root benches slice_read.seq]
-set body [body_of [file join $root benches slice_read.sp]]
-set body [regsub -line {^\.include \$ROOT/netlist/slice\.sp\s*$} $body {}]
-set transistor_run [start_spice transistor_read [deck_text "transistor read at $env(SIGNOFF_CORNER)" $body $header]]
+if {!$macro} {
+    set body [body_of [file join $root benches slice_read.sp]]
+    set body [regsub -line {^\.include \$ROOT/netlist/slice\.sp\s*$} $body {}]
+    set transistor_run [start_spice transistor_read [deck_text "transistor read at $env(SIGNOFF_CORNER)" $body $header]]
+}
 
 # ============================================================ characterise
 set sequence [file join $root benches model characterise.seq]
 set body [body_of [file join $root benches model characterise.sp]]
 set body [regsub -line {^\.param itest=\S+} $body ".param itest=$test_current"]
+if {$macro} {
+    set loaded [regsub -line {^\.include \$ROOT/netlist/onepair\.sp\s*$} $body \
+        ".include \$ROOT/netlist/pair_load.sp\n.include \$ROOT/netlist/onepair_macro.sp"]
+    set loaded [regsub -line {^(XDUT .*) onepair\s*$} $loaded {\1 onepair_macro}]
+    if {[regexp -all {onepair_macro} $loaded] != 2} { fail "characterise.sp: no one-pair top to load as the macro's" }
+    set body $loaded
+}
 run_spice characterise [deck_text "characterise at $env(SIGNOFF_CORNER)" $body $header]
 load_waveforms [file join $work characterise.dat]
 
@@ -261,37 +281,45 @@ proc offset_deck {copies steps range level} {
     return $text
 }
 
-# The corner's own header with the kit's mismatch switched on and a fixed seed
-set mismatch_header [regsub -line {^\.param MC_MM_SWITCH=0} $header {.param MC_MM_SWITCH=1}]
-set mismatch_header [regsub -line {^\.option seed=\S+} $mismatch_header ".option seed=$offset_seed"]
-if {$mismatch_header eq $header || ![regexp -line {^\.param MC_MM_SWITCH=1} $mismatch_header]} {
-    fail "the corner's header has no mismatch switch to turn on"
+if {$macro} {
+    set offsets {}
+    set sigma_os_mv 0.0
+} else {
+    # the corner's own header with the kit's mismatch switched on and a fixed seed
+    set mismatch_header [regsub -line {^\.param MC_MM_SWITCH=0} $header {.param MC_MM_SWITCH=1}]
+    set mismatch_header [regsub -line {^\.option seed=\S+} $mismatch_header ".option seed=$offset_seed"]
+    if {$mismatch_header eq $header || ![regexp -line {^\.param MC_MM_SWITCH=1} $mismatch_header]} {
+        fail "the corner's header has no mismatch switch to turn on"
+    }
+    set output [run_spice offset [deck_text "offset samples at $env(SIGNOFF_CORNER)" \
+        [offset_deck $offset_copies $offset_steps $offset_range $reference_level] $mismatch_header]]
+    set offsets {}
+    set undecided 0
+    foreach {whole k offset missed} [regexp -all -inline -line {^offset sample (\d+) mv (\S+) undecided (\S+)} $output] {
+        if {![string is double -strict $offset]} { fail "offset: unparsed sample $k" }
+        if {$missed > 0} { incr undecided ; continue }
+        lappend offsets $offset
+    }
+    if {[llength $offsets] + $undecided != $offset_copies} { fail "offset: [expr {[llength $offsets] + $undecided}] of $offset_copies samples" }
+    if {[llength $offsets] < $offset_copies - 1} { fail "offset: $undecided samples undecided" }
+    set mean [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+    set sum 0.0
+    foreach offset $offsets { set sum [expr {$sum + ($offset - $mean) ** 2}] }
+    set sigma_os_mv [expr {sqrt($sum / ([llength $offsets] - 1))}]
 }
-set output [run_spice offset [deck_text "offset samples at $env(SIGNOFF_CORNER)" \
-    [offset_deck $offset_copies $offset_steps $offset_range $reference_level] $mismatch_header]]
-set offsets {}
-set undecided 0
-foreach {whole k offset missed} [regexp -all -inline -line {^offset sample (\d+) mv (\S+) undecided (\S+)} $output] {
-    if {![string is double -strict $offset]} { fail "offset: unparsed sample $k" }
-    if {$missed > 0} { incr undecided ; continue }
-    lappend offsets $offset
-}
-if {[llength $offsets] + $undecided != $offset_copies} { fail "offset: [expr {[llength $offsets] + $undecided}] of $offset_copies samples" }
-if {[llength $offsets] < $offset_copies - 1} { fail "offset: $undecided samples undecided" }
-set mean [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-set sum 0.0
-foreach offset $offsets { set sum [expr {$sum + ($offset - $mean) ** 2}] }
-set sigma_os_mv [expr {sqrt($sum / ([llength $offsets] - 1))}]
 
 # ============================================================ transistor read, figures
-finish_spice transistor_read $transistor_run
-array unset wave
-set transistor [check $read_sequence 1 [file join $work slice_read.dat]]
+if {!$macro} {
+    finish_spice transistor_read $transistor_run
+    array unset wave
+    set transistor [check $read_sequence 1 [file join $work slice_read.dat]]
+}
 
 # ============================================================ model
 # The same cycles as vectors: re we ra wa d expect, in hex, one bit copied
-# to all sixteen.
+# to all sixteen. The macro's sequence has sixteen bits of its own.
 set vectors {}
+if {$macro} { set read_sequence [file join $root benches macro macro_read.seq] }
 foreach cycle [sequence::read_file $read_sequence] {
     set line {}
     foreach key {read write} {
@@ -304,7 +332,11 @@ foreach cycle [sequence::read_file $read_sequence] {
     }
     foreach key {data expect} {
         set value [dict get $cycle $key]
-        lappend line [expr {$value ne "-" && [sequence::bit $value 0] ? "ffff" : "0000"}]
+        if {$macro} {
+            lappend line [expr {$value eq "-" ? "0000" : [format %04x 0x$value]}]
+        } else {
+            lappend line [expr {$value ne "-" && [sequence::bit $value 0] ? "ffff" : "0000"}]
+        }
     }
     lappend vectors [join $line " "]
 }
@@ -331,9 +363,22 @@ proc run_model {name parameters options} {
 # the transistor pair has no mismatch, so neither has the model's
 set model [run_model model_read [dict merge $parameters {SIGMA_OS_MV 0.0}] \
     [list +mode=vectors +vectors=[file join $work vectors.txt]]]
+if {![dict exists $model model_errors]} { fail "model read: no model_errors" }
+if {$macro} {
+    foreach {name value format} [list \
+            i_cell_ua   $i_cell_ua   %.4g  c_rbl_ff    $c_rbl_ff    %.4g  dv_ref_mv   $dv_ref_mv   %.4g \
+            dv_zero_mv  $dv_zero_mv  %.4g  k_couple    $k_couple    %.4g  t_wl_ns     $t_wl_ns     %.4g \
+            t_wloff_ns  $t_wloff_ns  %.4g  t_sae_ns    $t_sae_ns    %.4g  tau_ns      $tau_ns      %.4g \
+            t_q_rise_ns $t_q_rise_ns %.4g  t_q_fall_ns $t_q_fall_ns %.4g \
+            model_errors [dict get $model model_errors] %d] {
+        puts "$name = [format $format $value]"
+    }
+    if {![dict exists $model model_access_ns]} { fail "model read of the macro sequence: no model_access_ns" }
+    puts [format "model_access_ns = %.4g" [dict get $model model_access_ns]]
+    exit 0
+}
 set march [run_model model_march [dict merge $parameters [dict create SIGMA_OS_MV $sigma_os_mv SEED $model_seed]] +mode=march]
 if {![dict exists $march march_errors]} { fail "model March C-: no march_errors" }
-if {![dict exists $model model_errors]} { fail "model read: no model_errors" }
 
 # ============================================================ figures
 # A comparison whose transistor or model read made no decision of that kind
