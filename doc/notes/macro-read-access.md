@@ -60,6 +60,17 @@ ss_cold, commit 89d23b6).
 
 ## 3 Fix
 
-The side line is buffered for its load, and the sense amplifier's
-regeneration and the control drivers are sized against the macro's lines.
-The runs after the fix are listed in doc/macro_read.md.
+The side latch now sits in the control block and drives SIDE_S through a
+4.0 um over 2.0 um stage. It is open only while SAE and four stages after
+SAE are low, so a side change settles in the low clock phase (or just after
+the edge for a late RA[0]) and never moves while a decision is held (note on
+the side line settling after SAE in the macro). The control drivers were
+sized to the macro's lines at the same time (note on the control lines of
+the macro), which brought SAE from 2.3 to 2.0 ns after CLK at ss_cold.
+
+The macro window at ss_cold then gave errors 0, access 3.99 ns, SAE to Q of
+1.97 ns and SIDE_S within 10% of its level 1.48 ns before SAE, and at sf
+1.62 V, -40 C errors 0, access 3.18 ns and 1.31 ns of side margin (signoff
+sim of the window, extracted slice, commit 1f53a7f). The project row
+window_side_margin now holds that margin to at least 0.2 ns at ss_cold. The
+whole macro's runs after the fix are listed in the record of macro reads.
