@@ -21,10 +21,11 @@ The macro is built from the blocks below, one SPICE subcircuit each in
 ```
   CLK RE WE RA[5:0] WA[5:0] D[15:0]
         |
-  +-----v------------+     +---------+    +-----------+
-  | input_latch x30  |---->| control |--->| sae_delay |---- SAE, DONE
-  | side latch       |     +---------+    +-----------+
-  +------------------+       | PRE_B C_SHARE LFT_EN RGT_EN REF_EN_L/R WEN
+  +-----v------------+     +------------+    +-----------+
+  | input_latch x30  |---->| control    |--->| sae_delay |---- SAE, DONE
+  +------------------+     | side latch |    +-----------+
+        |                  +------------+
+        |                    | PRE_B C_SHARE LFT_EN RGT_EN REF_EN_L/R WEN SIDE_S
         | RA[5:1]  WA[5:1]   |
   +-----v------+ +-----v------+   16 column pairs, each:
   | row_decoder| | row_decoder|   +-------------------------------------+
@@ -118,13 +119,16 @@ them.
 | Block | Added ports | Reason |
 |---|---|---|
 | sae_delay | RUN, START, EN, WLOFF, DONE | RUN (PRE_B from the far end of its line) starts the read-stack replica that ends the read wordline at WLOFF, EN (the latched RE) gates SAE, START drops SAE and DONE with the clock, DONE starts the write pulse |
-| control | RE, WE, SIDE, SAE, WLOFF, DONE, PRE_B_FAR, START, RWL_EN, WWL_EN, WEN, REF_EN_L, REF_EN_R | PRE_B = CLK or SAE, so the precharge waits for SAE to fall, and the share pulse and the read wordline start from PRE_B_FAR |
+| control | RE, WE, SIDE, SAE, WLOFF, DONE, PRE_B_FAR, START, RWL_EN, WWL_EN, WEN, REF_EN_L, REF_EN_R, SIDE_S | PRE_B = CLK or SAE, so the precharge waits for SAE to fall, and the share pulse and the read wordline start from PRE_B_FAR; SIDE_S is the output steering's side |
 | input_latch | CLKB, CLKD | one clock pair in the top clocks every input latch |
 | slice | VDD_SA, VDD_REF, VDD_SW, VDD_TILE | separate supplies for the drawn blocks, joined at the bench top |
 
-The output steering takes SIDE from one more input_latch, clocked by the
-inverted clock, so it is transparent only while CLK is high and holds the
-side of the last read until the next rising edge. The bench tops feed each
+The output steering of every sense amplifier takes its side from SIDE_S,
+driven by a latch in the control block that is open only while SAE and
+four stages after it are low. A side change therefore settles in the low
+clock phase, or just after the edge for a late RA[0], and SIDE_S holds
+while a decision is held and until the outputs have reset (note on the
+side line settling after SAE in the macro). The bench tops feed each
 block group from VDD through a 0.1 ohm meter, from whose drop the read bench
 splits its energy and the leakage bench its standby current (note on supply
 meters). No block has a feedback amplifier or a self-biased circuit, so no
