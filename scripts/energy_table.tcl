@@ -1161,7 +1161,7 @@ variable energy::parts {
     "Read bitlines"                         {xp*.rbl_l xp*.rbl_r}
     "Reference share gates and capacitors"  {*xref_*}
     "Latch clock pair"                      {lclkb lclkd}
-    "Input latches and their outputs"       {xi* ra*_q wa*_q d*_q re_q we_q}
+    "Input latches and their outputs"       {xi* ra*_q wa*_q wa0_l wa0_b d*_q re_q we_q}
     "Read decoder and wordlines"            {xrdec.* rwl*}
     "Write decoder"                         {xwdec.* wwl*}
     "Write drivers"                         {xp*.xwd.* xp*.wbl* xp*.wblb*}
