@@ -13,7 +13,7 @@ CONFIG   := signoff/sacrbl.toml
 JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.2 * 1024 * 1024)); \
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read plots flow energy-table clean
+.PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read macro-model plots flow energy-table clean
 
 all: netlist stimulus rtl layout
 
@@ -90,6 +90,7 @@ flow:
 unit-tests: build/march_ctrl_tb.vvp
 	$(TCLSH) tests/test_read_check.tcl
 	$(TCLSH) tests/test_energy_table.tcl
+	$(TCLSH) tests/test_macro_model.tcl
 	vvp -n build/march_ctrl_tb.vvp | tee build/march_ctrl_tb.log
 	grep -q '^failures = 0$$' build/march_ctrl_tb.log
 	grep -q '^unknown_outputs = 0$$' build/march_ctrl_tb.log
@@ -142,16 +143,33 @@ crossings: all
 # to doc/macro_read_runs.tsv, failures too. The commit is taken first,
 # because a run can outlast it.
 MACRO_CORNERS ?= ss_cold tt ff_hot fs_cold sf_hot sf_1v62_cold
+MACRO_RECORDS := ':!doc/macro_read_runs.tsv' ':!doc/macro_model_runs.tsv' ':!doc/macro_read.md'
 
 macro-read: $(addprefix macro-read-,$(MACRO_CORNERS))
 
 macro-read-%: all
-	@mkdir -p build/macro_read
-	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . ':!doc/macro_read_runs.tsv' ':!doc/macro_read.md'; } > build/macro_read/$*.commit
+	@mkdir -p build/macro_read && rm -rf build/macro_read/$*
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . $(MACRO_RECORDS); } > build/macro_read/$*.commit
 	/usr/bin/time -v -o build/macro_read/$*.time signoff sim benches/macro/macro.toml macro_read \
 	    --corner $* --out build/macro_read/$* > build/macro_read/$*.log 2>&1; cat build/macro_read/$*.log
 	flock doc/macro_read_runs.tsv $(TCLSH) scripts/record_macro_read.tcl build/macro_read/$*.log \
 	    build/macro_read/$*.time build/macro_read/$*.commit build/macro_read/$* $* \
+	    doc/macro_read_runs.tsv doc/macro_read.md
+
+# The model's parameter set measured on the one-pair top with the macro's
+# control-line loads, and the model's read of the macro sequence, a few
+# minutes a corner. Each run is added to doc/macro_model_runs.tsv and placed
+# beside the whole macro's reads in doc/macro_read.md. Both targets write
+# that document, so both hold the lock on doc/macro_read_runs.tsv.
+macro-model: $(addprefix macro-model-,$(MACRO_CORNERS))
+
+macro-model-%: all
+	@mkdir -p build/macro_model && rm -rf build/macro_model/$*
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . $(MACRO_RECORDS); } > build/macro_model/$*.commit
+	/usr/bin/time -v -o build/macro_model/$*.time signoff sim benches/macro/macro.toml macro_model \
+	    --corner $* --out build/macro_model/$* > build/macro_model/$*.log 2>&1; cat build/macro_model/$*.log
+	flock doc/macro_read_runs.tsv $(TCLSH) scripts/record_macro_read.tcl model build/macro_model/$*.log \
+	    build/macro_model/$*.time build/macro_model/$*.commit build/macro_model/$* $* \
 	    doc/macro_read_runs.tsv doc/macro_read.md
 
 # Energy of every switched node of the read bench's worst cycle at tt,
@@ -166,6 +184,7 @@ ENERGY_CYCLE ?= 26
 
 energy-table: all
 	$(TCLSH) tests/test_energy_table.tcl
+	$(TCLSH) tests/test_macro_model.tcl
 	@mkdir -p $(ENERGY_DIR)
 	signoff extract signoff/slice.toml slice
 	$(TCLSH) scripts/energy_table.tcl probes benches/energy/energy_nodes.sp build/extracted/slice.spice \

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 #
 # Usage: tclsh scripts/record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT
+#        tclsh scripts/record_macro_read.tcl model LOG TIME COMMIT RUN CORNER RUNS OUTPUT
 #        tclsh scripts/record_macro_read.tcl RUNS OUTPUT
 #
 # LOG is what signoff sim printed, TIME the report of /usr/bin/time -v around
@@ -12,17 +13,27 @@
 # tab-separated list of every run so far, and OUTPUT is written from that
 # list. A failed run is recorded too, and the script then exits 1. With RUNS
 # and OUTPUT alone, OUTPUT is only written again.
+#
+# With model, the run is one of bench macro_model and its line goes to
+# macro_model_runs.tsv beside RUNS. Whenever that list exists, OUTPUT places
+# the model beside the macro's reads.
 
+source [file join [file dirname [info script]] macro_model.tcl]
+
+set recording none
 if {[llength $argv] == 2} {
     lassign $argv runs_path output_path
-    set adding 0
 } elseif {[llength $argv] == 7} {
     lassign $argv log_path time_path commit_path run_path corner runs_path output_path
-    set adding 1
+    set recording macro
+} elseif {[llength $argv] == 8 && [lindex $argv 0] eq "model"} {
+    lassign $argv - log_path time_path commit_path run_path corner runs_path output_path
+    set recording model
 } else {
-    puts stderr "usage: record_macro_read.tcl LOG TIME COMMIT RUN CORNER RUNS OUTPUT, or RUNS OUTPUT"
+    puts stderr "usage: record_macro_read.tcl \[model\] LOG TIME COMMIT RUN CORNER RUNS OUTPUT, or RUNS OUTPUT"
     exit 2
 }
+set model_runs_path [file join [file dirname $runs_path] macro_model_runs.tsv]
 
 set bench macro_read
 
@@ -31,62 +42,39 @@ set run_fields {ended commit corner conditions wall memory status slice
     errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj
     remark}
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        puts stderr "record_macro_read: $path missing"
+proc checked {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        puts stderr "record_macro_read: $result"
         exit 1
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return $result
 }
 
-if {$adding} {
-    # ------------------------------------------------------------ signoff's line
-    # A run's line reads "name=value, ..." and anything else after the colon is
-    # signoff's reason for a failed run.
-    set figures {}
-    set failure ""
-    foreach line [split [read_text $log_path] "\n"] {
-        if {![regexp "^$bench $corner: (.*)\$" $line -> rest]} continue
-        if {[regexp {^[a-z0-9_]+=} $rest]} {
-            foreach pair [split $rest ,] {
-                lassign [split [string trim $pair] =] name value
-                dict set figures $name $value
-            }
-        } else {
-            set failure $rest
-        }
-    }
-    if {[dict size $figures] == 0 && $failure eq ""} {
-        set failure "signoff printed no line for $bench at $corner"
-    }
+proc read_text {path} {
+    return [checked {macro_model::read_text $path}]
+}
 
-    # ------------------------------------------------------------ time and memory
-    set time_text [read_text $time_path]
-    foreach {key pattern} {
-        wall   {Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([0-9:.]+)}
-        rss_kb {Maximum resident set size \(kbytes\): ([0-9]+)}
-        status {Exit status: ([0-9]+)}
-    } {
-        if {![regexp $pattern $time_text -> value]} {
-            puts stderr "record_macro_read: $time_path holds no $key line"
-            exit 1
-        }
-        set measured($key) $value
+# ------------------------------------------------------------ model run
+# The list is started with its header when the first model run is added
+if {$recording eq "model"} {
+    set row [checked {macro_model::run_row $log_path $time_path $commit_path $run_path $corner}]
+    if {![file exists $model_runs_path]} {
+        set rule "# [string repeat - 75]"
+        set channel [open $model_runs_path w]
+        puts $channel "$rule\n# [file tail $model_runs_path]    every macro_model run, one line each\n$rule\n#"
+        puts $channel "# Lines are added by scripts/record_macro_read.tcl. Fields, tab-separated: [join $macro_model::fields {, }]."
+        close $channel
     }
-    set clock_fields [split $measured(wall) :]
-    if {[llength $clock_fields] == 3} {
-        lassign $clock_fields hours minutes seconds
-    } else {
-        set hours 0
-        lassign $clock_fields minutes seconds
-    }
-    set seconds [expr {3600 * [scan $hours %d] + 60 * [scan $minutes %d] + [scan $seconds %f]}]
-    set wall_text [format "%d min %02d s" [expr {int($seconds) / 60}] [expr {int($seconds) % 60}]]
-    set memory_text [format "%.1f GB" [expr {$measured(rss_kb) / 1048576.0}]]
-    set run_date [clock format [file mtime $time_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    macro_model::append_line $model_runs_path $macro_model::fields $row
+}
+
+# ------------------------------------------------------------ macro run
+if {$recording eq "macro"} {
+    set line [macro_model::signoff_line [read_text $log_path] $bench $corner]
+    set figures [dict get $line figures]
+    set failure [dict get $line failure]
+    set row [checked {macro_model::run_time [read_text $time_path]}]
+    dict set row ended [clock format [file mtime $time_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
     # ------------------------------------------------------------ run deck
     # A run that failed early may have no deck, so its conditions stay unknown.
@@ -99,51 +87,29 @@ if {$adding} {
         }
     }
     if {[file readable [file join $run_folder cells.spice]]} {
-        if {[regexp {\n\* slice, extracted by Magic\n} [read_text [file join $run_folder cells.spice]]]} {
-            set slice extracted
-        } else {
-            set slice schematic
+        set slice [macro_model::slice_of [read_text [file join $run_folder cells.spice]]]
+        if {$slice ne "extracted"} {
             set failure [string trimleft "$failure; the run's cells.spice holds no extracted slice" "; "]
         }
     }
-
-    # The commit is taken before the run, because a long run can outlast it
-    set commit_lines [split [string trim [read_text $commit_path]] "\n"]
-    set commit [lindex $commit_lines 0]
-    if {![regexp {^[0-9a-f]{7,}$} $commit]} {
-        puts stderr "record_macro_read: $commit_path does not start with a commit hash"
-        exit 1
-    }
-    if {[llength $commit_lines] > 1} { append commit " (uncommitted changes)" }
+    set commit [checked {macro_model::commit_of [read_text $commit_path]}]
 
     # ------------------------------------------------------------ runs list
-    set row [dict create ended $run_date commit $commit corner $corner conditions $conditions \
-        wall $wall_text memory $memory_text status $measured(status) slice $slice remark $failure]
+    dict set row commit $commit
+    dict set row corner $corner
+    dict set row conditions $conditions
+    dict set row slice $slice
+    dict set row remark $failure
     foreach name {errors access_ns sae_to_q_ns side_margin_ns dv_read0_mv dv_read1_mv energy_pj} {
         dict set row $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "-"}]
     }
-    set line {}
-    foreach field $run_fields {
-        lappend line [string map {"\t" " " "\n" " "} [dict get $row $field]]
-    }
-    set channel [open $runs_path a]
-    puts $channel [join $line "\t"]
-    close $channel
+    macro_model::append_line $runs_path $run_fields $row
 }
 
-set runs {}
-set line_number 0
-foreach text [split [read_text $runs_path] "\n"] {
-    incr line_number
-    if {$text eq "" || [string index $text 0] eq "#"} continue
-    set values [split $text "\t"]
-    if {[llength $values] != [llength $run_fields]} {
-        puts stderr "record_macro_read: $runs_path:$line_number: [llength $values] fields, [llength $run_fields] expected"
-        exit 1
-    }
-    set run {}
-    foreach field $run_fields value $values { dict set run $field $value }
-    lappend runs $run
+set runs [checked {macro_model::read_runs $runs_path $run_fields}]
+set model_runs {}
+if {[file exists $model_runs_path]} {
+    set model_runs [checked {macro_model::read_runs $model_runs_path $macro_model::fields}]
 }
 
 # ------------------------------------------------------------ record
@@ -184,7 +150,14 @@ foreach run $runs {
     append text "| [join $cells { | }] |\n"
 }
 
-append text "\n## 3 Not covered\n\n"
+append text "\n"
+set section 3
+if {[file exists $model_runs_path]} {
+    append text [macro_model::section $model_runs $runs $section]
+    incr section
+}
+
+append text "## $section Not covered\n\n"
 append text "Each run covers one corner and no mismatch. Only rows 0, 1, 9, 17, 30 and 31 are\n"
 append text "written and read, and the other rows hold 0 throughout. The slice is extracted with\n"
 append text "capacitance only, and the rows outside each pair's tile and the wordlines carry lumped\n"
@@ -192,9 +165,16 @@ append text "wire capacitance without resistance. The timing is that of the sequ
 append text "inputs changed 1.5 ns after or 1.0 ns before a rising edge), not a search for minima.\n"
 append text "No specification row is judged on these runs, and their energy is that of a 16-bit\n"
 append text "read, not of the 8-bit bench read that the read energy row names.\n"
+if {[file exists $model_runs_path]} {
+    append text "\nThe model's runs cover the same corners without mismatch. The model testbench sets\n"
+    append text "every input 2 ns before the rising edge and counts errors and access on Q\[0\] alone,\n"
+    append text "so the late input changes of the sequence are not modelled, and the model's access\n"
+    append text "is that of bit 0 where the macro's is the latest of 16 bits.\n"
+}
 
 set channel [open $output_path w]
 puts -nonewline $channel $text
 close $channel
 
-if {$adding && ($failure ne "" || [dict get $row errors] ne "0")} { exit 1 }
+if {$recording eq "macro" && ($failure ne "" || [dict get $row errors] ne "0")} { exit 1 }
+if {$recording eq "model" && [macro_model::failed $row]} { exit 1 }
