@@ -234,8 +234,8 @@ proc macro_model::section {model_runs macro_runs number} {
     append text "benches/macro/macro_read.seq. Each corner is one signoff sim of bench macro_model of\n"
     append text "benches/macro/macro.toml, run by `make macro-model`, and every run is kept in\n"
     append text "macro_model_runs.tsv, failures too. The model's access is judged only on the plain\n"
-    append text "one-pair top (row model_access of the model bench), so the comparison below judges\n"
-    append text "nothing.\n\n"
+    append text "one-pair top (row model_access of the model bench), and no specification row is\n"
+    append text "judged on the comparison below.\n\n"
 
     set corners [corners_of $model_runs]
     set shown {}
