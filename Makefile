@@ -157,10 +157,11 @@ macro-read-%: all
 	    doc/macro_read_runs.tsv doc/macro_read.md
 
 # The model's parameter set measured on the one-pair top with the macro's
-# control-line loads, and the model's read of the macro sequence, a few
-# minutes a corner. Each run is added to doc/macro_model_runs.tsv and placed
-# beside the whole macro's reads in doc/macro_read.md. Both targets write
-# that document, so both hold the lock on doc/macro_read_runs.tsv.
+# control-line loads, and the model's read of the macro sequence, 6 to 10
+# minutes and 2.7 GB a corner. Each run is added to doc/macro_model_runs.tsv
+# and placed beside the whole macro's reads in doc/macro_read.md. Both
+# targets write that document, so both hold the lock on
+# doc/macro_read_runs.tsv.
 macro-model: $(addprefix macro-model-,$(MACRO_CORNERS))
 
 macro-model-%: all

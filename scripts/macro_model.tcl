@@ -258,7 +258,7 @@ proc macro_model::section {model_runs macro_runs number} {
             foreach {corner run} $shown { lappend cells [dict get $run $name] }
             append text [table_row $cells]
         }
-        foreach {label field} {Run commit Ended ended Slice slice} {
+        foreach {label field} {Commit commit Ended ended Slice slice} {
             set cells [list $label]
             foreach {corner run} $shown { lappend cells [dict get $run $field] }
             append text [table_row $cells]
@@ -268,6 +268,8 @@ proc macro_model::section {model_runs macro_runs number} {
         append text "The model's access with that parameter set is compared below with the newest whole-macro\n"
         append text "read at the same corner that ran without an error (section 1, transistors with the\n"
         append text "extracted slice in every pair). The difference is that of the model from the macro.\n"
+    append text "The newest macro read can be of an earlier design than the model's run, so both\n"
+    append text "commits are given.\n"
         append text "The bench prints no parameter set of the plain one-pair top, so its T_SAE and access\n"
         append text "at each corner are those of the model bench in the sign-off run and are not repeated\n"
         append text "here.\n\n"

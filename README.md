@@ -98,7 +98,7 @@ tests, the controller testbench, and `signoff run` on each configuration in
 | `make logic-bench` | the logic bench of the controller around the model |
 | `make flow` | the March C- controller through the kit's stock OpenROAD flow (sky130hd, 16 bits, slow and fast corners) into build/flow/, printing its worst setup and hold slack and its route violations |
 | `make macro-read` | the 32 by 32 macro read at ss_cold, recorded in doc/macro_read.md (outside CI, 32 minutes and 8.2 GB on one core) |
-| `make macro-model` | the model's parameters measured on the one-pair top with the macro's control-line loads, and the model's read of the macro sequence, at each corner of MACRO_CORNERS, placed beside the whole macro's reads in doc/macro_read.md (outside CI, about 8 minutes and 2.7 GB a corner on one core) |
+| `make macro-model` | the model's parameters measured on the one-pair top with the macro's control-line loads, and the model's read of the macro sequence, at each corner of MACRO_CORNERS, placed beside the whole macro's reads in doc/macro_read.md (outside CI, 6 to 10 minutes and 2.7 GB a corner on one core) |
 | `make plots` | the datasheet figures in doc/figures/ from a sign-off run's folder (SIGNOFF_OUT, default build/signoff/sacrbl) |
 
 The project needs the `signoff` command installed on the machine. Its last

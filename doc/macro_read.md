@@ -33,7 +33,75 @@ Each run's conditions, time and memory are listed below.
 | 2026-12-25 06:44 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 30 min 57 s | 8.2 GB | 0 | design of commit c40c21a with the one-node start state; a right read after a left read is steered as a left read until SIDE_S rises, so Q of the bits reading 1 falls and rises again |
 | 2026-12-25 08:19 UTC | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 85 min 07 s | 8.2 GB | 0 | design of commit c40c21a with the one-node start state; a right read after a left read is steered as a left read until SIDE_S rises, so Q of the bits reading 1 falls and rises again |
 
-## 3 Not covered
+## 3 Model beside the macro
+
+The behavioural model (model/sacrbl_model.sv) takes its parameters from a transistor
+run. For the macro they are measured on the one-pair top with the loads of the 15 absent
+pairs on every control line (netlist/onepair_macro.sp), and the model then reads
+benches/macro/macro_read.seq. Each corner is one signoff sim of bench macro_model of
+benches/macro/macro.toml, run by `make macro-model`, and every run is kept in
+macro_model_runs.tsv, failures too. The model's access is judged only on the plain
+one-pair top (row model_access of the model bench), and no specification row is
+judged on the comparison below.
+
+### 3.1 Parameter set
+
+The parameter set of the newest run at each corner is given below, as the bench printed
+it. Every value is measured on transistors, with the slice as given in the last row
+and the other blocks from their schematics.
+
+| Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | sf_1v62_cold |
+|---|---|---|---|---|---|---|
+| I_CELL (uA) | 74.25 | 44.19 | 95.19 | 46.65 | 61.89 | 70.96 |
+| C_RBL (fF) | 33.42 | 33.65 | 32.82 | 34.37 | 33.02 | 33.05 |
+| DV_REF (mV) | 189.9 | 159.8 | 224.8 | 159.7 | 180 | 167 |
+| DV_ZERO (mV) | 32.97 | 23.22 | 47 | 23.71 | 32.26 | 26.86 |
+| K_COUPLE | 0.09445 | 0.09371 | 0.104 | 0.09781 | 0.09183 | 0.08639 |
+| T_WL (ns) | 0.6164 | 0.9291 | 0.5429 | 0.7303 | 0.7706 | 0.829 |
+| T_WLOFF (ns) | 0.912 | 1.371 | 0.7036 | 1.099 | 1.077 | 1.181 |
+| T_SAE (ns) | 1.094 | 1.697 | 0.8513 | 1.33 | 1.309 | 1.45 |
+| TAU (ns) | 0.07009 | 0.07818 | 0.0619 | 0.07136 | 0.09414 | 0.07877 |
+| T_Q_RISE (ns) | 0.9078 | 1.4 | 0.6869 | 1.145 | 1.107 | 1.144 |
+| T_Q_FALL (ns) | 0.8443 | 1.304 | 0.6297 | 1.061 | 1.026 | 1.066 |
+| Commit | c78d991 | 2f98d46 | c78d991 | c78d991 | c78d991 | c78d991 |
+| Ended | 2026-12-25 14:14 UTC | 2026-12-25 13:51 UTC | 2026-12-25 13:57 UTC | 2026-12-25 13:59 UTC | 2026-12-25 14:04 UTC | 2026-12-25 14:14 UTC |
+| Slice | extracted | extracted | extracted | extracted | extracted | extracted |
+
+### 3.2 Access
+
+The model's access with that parameter set is compared below with the newest whole-macro
+read at the same corner that ran without an error (section 1, transistors with the
+extracted slice in every pair). The difference is that of the model from the macro.
+The newest macro read can be of an earlier design than the model's run, so both
+commits are given.
+The bench prints no parameter set of the plain one-pair top, so its T_SAE and access
+at each corner are those of the model bench in the sign-off run and are not repeated
+here.
+
+| Corner | Model access (ns) | Model errors | Model run | Macro access (ns) | Macro run | Difference (%) |
+|---|---|---|---|---|---|---|
+| tt | 2.108 | 0 | c78d991, 2026-12-25 14:14 UTC | none without errors | - | - |
+| ss_cold | 3.213 | 0 | 2f98d46, 2026-12-25 13:51 UTC | 4.997 | 731c8de, 2026-12-24 16:41 UTC | -35.7 |
+| ff_hot | 1.682 | 0 | c78d991, 2026-12-25 13:57 UTC | none without errors | - | - |
+| fs_cold | 2.598 | 0 | c78d991, 2026-12-25 13:59 UTC | none without errors | - | - |
+| sf_hot | 2.562 | 0 | c78d991, 2026-12-25 14:04 UTC | none without errors | - | - |
+| sf_1v62_cold | 2.707 | 0 | c78d991, 2026-12-25 14:14 UTC | none without errors | - | - |
+
+### 3.3 Model runs
+
+Each model run's conditions, time and memory are listed below, newest last.
+
+| Ended | Commit | Corner | Conditions | Slice | Wall time | Peak memory | Exit status | Remark |
+|---|---|---|---|---|---|---|---|---|
+| 2026-12-25 13:41 UTC | 91c400a (uncommitted changes) | tt | tt, 1.8 V, 27 C | extracted | 8 min 14 s | 2.6 GB | 0 |  |
+| 2026-12-25 13:51 UTC | 2f98d46 | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 7 min 56 s | 2.6 GB | 0 |  |
+| 2026-12-25 13:57 UTC | c78d991 | ff_hot | ff, 1.98 V, 85 C, res low, cap low | extracted | 6 min 39 s | 2.6 GB | 0 |  |
+| 2026-12-25 13:59 UTC | c78d991 | fs_cold | fs, 1.62 V, -40 C | extracted | 6 min 23 s | 2.6 GB | 0 |  |
+| 2026-12-25 14:04 UTC | c78d991 | sf_hot | sf, 1.62 V, 85 C | extracted | 5 min 48 s | 2.6 GB | 0 |  |
+| 2026-12-25 14:14 UTC | c78d991 | tt | tt, 1.8 V, 27 C | extracted | 7 min 00 s | 2.6 GB | 0 |  |
+| 2026-12-25 14:14 UTC | c78d991 | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 10 min 00 s | 2.6 GB | 0 |  |
+
+## 4 Not covered
 
 Each run covers one corner and no mismatch. Only rows 0, 1, 9, 17, 30 and 31 are
 written and read, and the other rows hold 0 throughout. The slice is extracted with
@@ -42,3 +110,8 @@ wire capacitance without resistance. The timing is that of the sequence (10 ns c
 inputs changed 1.5 ns after or 1.0 ns before a rising edge), not a search for minima.
 No specification row is judged on these runs, and their energy is that of a 16-bit
 read, not of the 8-bit bench read that the read energy row names.
+
+The model's runs cover the same corners without mismatch. The model testbench sets
+every input 2 ns before the rising edge and counts errors and access on Q[0] alone,
+so the late input changes of the sequence are not modelled, and the model's access
+is that of bit 0 where the macro's is the latest of 16 bits.
