@@ -146,7 +146,7 @@ MACRO_CORNERS ?= ss_cold tt ff_hot fs_cold sf_hot sf_1v62_cold
 macro-read: $(addprefix macro-read-,$(MACRO_CORNERS))
 
 macro-read-%: all
-	@mkdir -p build/macro_read
+	@mkdir -p build/macro_read && rm -rf build/macro_read/$*
 	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . ':!doc/macro_read_runs.tsv' ':!doc/macro_read.md'; } > build/macro_read/$*.commit
 	/usr/bin/time -v -o build/macro_read/$*.time signoff sim benches/macro/macro.toml macro_read \
 	    --corner $* --out build/macro_read/$* > build/macro_read/$*.log 2>&1; cat build/macro_read/$*.log
