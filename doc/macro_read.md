@@ -35,9 +35,9 @@ Each run's conditions, time and memory are listed below.
 | 2026-12-24 16:41 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 31 min 47 s | 8.2 GB | 0 | read check of its commit, which did not count a Q that moved away and back inside its sense window (Q0 and Q15 of the read of 30R after 0L did) |
 | 2026-12-25 06:44 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 30 min 57 s | 8.2 GB | 0 | design of commit c40c21a with the one-node start state; a right read after a left read is steered as a left read until SIDE_S rises, so Q of the bits reading 1 falls and rises again |
 | 2026-12-25 08:19 UTC | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 85 min 07 s | 8.2 GB | 0 | design of commit c40c21a with the one-node start state; a right read after a left read is steered as a left read until SIDE_S rises, so Q of the bits reading 1 falls and rises again |
-| 2026-12-25 13:24 UTC | ss_cold | not written | unknown | 0 min 01 s | 0.1 GB | 2 | signoff printed no line for macro_read at ss_cold |
-| 2026-12-25 13:33 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 2 min 29 s | 7.3 GB | 1 | ngspice: exit code -9; see build/macro_read/ss_cold/spec/macro_read/ss_cold/run.log |
-| 2026-12-25 14:06 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 30 min 20 s | 8.2 GB | 0 |  |
+| 2026-12-25 13:24 UTC | ss_cold | not written | unknown | 0 min 01 s | 0.1 GB | 2 | signoff refused the run folder, which held files of an earlier run, and ran nothing; the target now empties the folder first |
+| 2026-12-25 13:33 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 2 min 29 s | 7.3 GB | 1 | ngspice ended by the kernel when the machine ran out of memory (other simulations beside it), no figures |
+| 2026-12-25 14:06 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 30 min 20 s | 8.2 GB | 0 | the uncommitted changes were the Makefile and notes, not the circuit |
 
 ## 3 Not covered
 
