@@ -143,7 +143,9 @@ crossings: all
 # to doc/macro_read_runs.tsv, failures too. The commit is taken first,
 # because a run can outlast it.
 MACRO_CORNERS ?= ss_cold tt ff_hot fs_cold sf_hot sf_1v62_cold
-MACRO_RECORDS := ':!doc/macro_read_runs.tsv' ':!doc/macro_model_runs.tsv' ':!doc/macro_read.md'
+# Documents do not change a run, so a run's commit is marked as changed only
+# by edits outside doc/ and README.md.
+MACRO_RECORDS := ':!doc' ':!README.md'
 
 macro-read: $(addprefix macro-read-,$(MACRO_CORNERS))
 
@@ -190,7 +192,7 @@ energy-table: all
 	signoff extract signoff/slice.toml slice
 	$(TCLSH) scripts/energy_table.tcl probes benches/energy/energy_nodes.sp build/extracted/slice.spice \
 	    $(ENERGY_CYCLE) $(ENERGY_DIR)/energy_probes.sp
-	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no; } > $(ENERGY_DIR)/energy.commit
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . $(MACRO_RECORDS); } > $(ENERGY_DIR)/energy.commit
 	@signoff sim benches/energy/energy.toml energy_nodes --corner tt -D energy_dir=$(ENERGY_DIR) \
 	    --out $(ENERGY_DIR)/sim > $(ENERGY_DIR)/sim.log 2>&1; cat $(ENERGY_DIR)/sim.log; \
 	    grep -q '^energy_nodes tt: errors=[0-9]' $(ENERGY_DIR)/sim.log || \
