@@ -25,6 +25,7 @@ within 10% of its new level before SAE, held until SAE fell.
 | 2026-12-25 13:24 UTC | 91c400a | ss_cold | - | - | - | - | - | - | - |
 | 2026-12-25 13:33 UTC | 91c400a (uncommitted changes) | ss_cold | - | - | - | - | - | - | - |
 | 2026-12-25 14:06 UTC | 91c400a (uncommitted changes) | ss_cold | 0 | 3.96 | 1.962 | 1.488 | 85.98 | 410.2 | 12.42 |
+| 2026-12-25 14:37 UTC | feaccf3 | sf_1v62_cold | - | - | - | - | - | - | - |
 
 ## 2 Runs
 
@@ -38,6 +39,7 @@ Each run's conditions, time and memory are listed below.
 | 2026-12-25 13:24 UTC | ss_cold | not written | unknown | 0 min 01 s | 0.1 GB | 2 | signoff refused the run folder, which held files of an earlier run, and ran nothing; the target now empties the folder first |
 | 2026-12-25 13:33 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 2 min 29 s | 7.3 GB | 1 | ngspice ended by the kernel when the machine ran out of memory (other simulations beside it), no figures |
 | 2026-12-25 14:06 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 30 min 20 s | 8.2 GB | 0 | the uncommitted changes were the Makefile and notes, not the circuit |
+| 2026-12-25 14:37 UTC | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 23 min 18 s | 8.2 GB | 1 | ngspice ended by the kernel when the machine ran out of memory (other simulations beside it), no figures |
 
 ## 3 Model beside the macro
 
