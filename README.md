@@ -97,8 +97,10 @@ tests, the controller testbench, and `signoff run` on each configuration in
 | `make blocks` | the block benches in benches/blocks/ |
 | `make logic-bench` | the logic bench of the controller around the model |
 | `make flow` | the March C- controller through the kit's stock OpenROAD flow (sky130hd, 16 bits, slow and fast corners) into build/flow/, printing its worst setup and hold slack and its route violations |
-| `make macro-read` | the 32 by 32 macro read at ss_cold, recorded in doc/macro_read.md (outside CI, 32 minutes and 8.2 GB on one core) |
+| `make -j2 macro-read` | the 32 by 32 macro read at the five corners and at sf, 1.62 V, -40 C, every run added to doc/macro_read_runs.tsv and doc/macro_read.md written from it (outside CI, 30 to 90 minutes and up to 11 GB a corner, so no more than two at once) |
 | `make macro-model` | the model's parameters measured on the one-pair top with the macro's control-line loads, and the model's read of the macro sequence, at each corner of MACRO_CORNERS, placed beside the whole macro's reads in doc/macro_read.md (outside CI, 6 to 10 minutes and 2.7 GB a corner on one core) |
+| `make energy-table` | the energy bench at tt and the table of every switched node of the worst read cycle in doc/read_energy_table.md (about 21 minutes and 3.3 GB) |
+| `make side-plot` | the side line, SAE and Q of a right read after a left read from the macro runs in build/macro_read/ (doc/figures/macro_side_line.png) |
 | `make plots` | the datasheet figures in doc/figures/ from a sign-off run's folder (SIGNOFF_OUT, default build/signoff/sacrbl) |
 
 The project needs the `signoff` command installed on the machine. Its last

@@ -5,8 +5,8 @@
 The energy bench (benches/energy/energy_nodes.sp) is the read bench's top and sequence,
 with every node of the macro saved and the capacitance matrix of every device printed at
 22 instants from 259.50 to 270.00 ns. It was run with signoff sim of
-benches/energy/energy.toml at tt (1.80 V, 27 C), at commit b7fb7cf with uncommitted changes,
-into build/helper_energy/run2/sim/spec/energy_nodes/tt (2026-12-25).
+benches/energy/energy.toml at tt (1.80 V, 27 C), at commit 9cfd49c,
+into build/energy/sim/spec/energy_nodes/tt (2026-12-25).
 The slice (sense amplifier, reference, RVSS switches and cell tile) was simulated from
 its extracted layout, the other blocks from their schematics.
 
@@ -27,19 +27,19 @@ same cycle (cycle 26, rising edge at 260 ns), as the read bench prints them.
 
 | Group | Nodes, pJ | Meter, pJ | Meter less nodes, pJ |
 |---|---|---|---|
-| latch | 1.181 | 1.107 | -0.074 |
-| decoder | 0.590 | 0.557 | -0.033 |
-| control | 2.338 | 2.210 | -0.127 |
-| precharge | 0.279 | 0.282 | 0.003 |
-| reference | 0.264 | 0.227 | -0.037 |
-| switch | 1.403 | 1.324 | -0.079 |
-| sense | 2.543 | 2.282 | -0.261 |
-| write | 0.083 | 0.086 | 0.003 |
-| array | -0.007 | 0.023 | 0.031 |
-| total | 8.674 | 8.099 | -0.575 |
+| latch | 0.803 | 0.755 | -0.047 |
+| decoder | 0.576 | 0.556 | -0.020 |
+| control | 2.473 | 2.356 | -0.117 |
+| precharge | 0.300 | 0.279 | -0.021 |
+| reference | 0.260 | 0.229 | -0.032 |
+| switch | 1.440 | 1.380 | -0.060 |
+| sense | 2.744 | 2.517 | -0.226 |
+| write | 0.082 | 0.085 | 0.003 |
+| array | -0.025 | 0.015 | 0.040 |
+| total | 8.653 | 8.174 | -0.479 |
 
-The meters add up to energy_pj = 8.099. The input pins, charged by the bench's
-buffers from their own supply, take 0.132 pJ more, outside the macro's figure.
+The meters add up to energy_pj = 8.174. The input pins, charged by the bench's
+buffers from their own supply, take 0.135 pJ more, outside the macro's figure.
 
 ## 2 Parts
 
@@ -47,25 +47,25 @@ The nodes are summed below by the parts that the note on read energy weighs.
 
 | Part | Nodes | pJ |
 |---|---|---|
-| RVSS lines and the stacks they lift | 112 | 1.032 |
-| RVSS switch predrivers | 8 | 0.360 |
-| REF_EN lines | 1 | 0.204 |
-| PRE_B, C_SHARE and SAE lines | 3 | 1.076 |
-| LFT_EN and RGT_EN lines | 2 | 0.200 |
-| SIDE_S line | 1 | 0.348 |
-| Control and SAE timing chains | 48 | 0.894 |
-| StrongARM internal nodes | 40 | 1.493 |
-| Steering, SR latch and Q driver input | 112 | 0.721 |
-| Q outputs | 4 | 0.318 |
-| Read bitlines | 16 | 0.280 |
-| Reference share gates and capacitors | 72 | 0.264 |
-| Latch clock pair | 2 | 0.356 |
-| Input latches and their outputs | 138 | 0.496 |
-| Read decoder and wordlines | 27 | 0.393 |
+| RVSS lines and the stacks they lift | 104 | 1.065 |
+| RVSS switch predrivers | 16 | 0.369 |
+| REF_EN lines | 1 | 0.205 |
+| PRE_B, C_SHARE and SAE lines | 3 | 1.085 |
+| LFT_EN and RGT_EN lines | 2 | 0.210 |
+| SIDE_S line | 1 | -0.001 |
+| Control and SAE timing chains | 60 | 1.016 |
+| StrongARM internal nodes | 40 | 1.468 |
+| Steering, SR latch and Q driver input | 108 | 0.983 |
+| Q outputs | 4 | 0.316 |
+| Read bitlines | 16 | 0.301 |
+| Reference share gates and capacitors | 72 | 0.262 |
+| Latch clock pair | 2 | 0.343 |
+| Input latches and their outputs | 132 | 0.483 |
+| Read decoder and wordlines | 26 | 0.377 |
 | Write decoder | 50 | 0.205 |
-| Write drivers | 48 | 0.083 |
-| Cells | 28 | -0.002 |
-| Supply plates | 0 | -0.046 |
+| Write drivers | 48 | 0.082 |
+| Cells | 28 | -0.000 |
+| Supply plates | 0 | -0.113 |
 
 ## 3 Nodes
 
@@ -79,110 +79,111 @@ the capacitance between it and the nodes as they rise, and gives it as they fall
 
 | Node | Group | Physics | Copies | C, fF | Swing, V | Edges | C x swing x VDD, pJ | Drawn, pJ |
 |---|---|---|---|---|---|---|---|---|
-| xp*.rvss_r | switch | driven | 8 | 33.3 | 1.498 | 8 | 0.718 | 0.824 |
-| pre_b | control | driven | 1 | 114.9 | 0.910 | 2 | 0.377 | 0.390 |
-| sae | control | driven | 1 | 109.9 | 1.801 | 1 | 0.356 | 0.389 |
-| xp*.xsl.xswl_lift_b | switch | driven | 8 | 10.5 | 1.803 | 8 | 0.272 | 0.373 |
-| xp*.xsl.xsa_xl | sense | driven | 8 | 15.0 | 0.954 | 16 | 0.412 | 0.358 |
-| xp*.xsl.xsa_xr | sense | driven | 8 | 14.8 | 0.954 | 16 | 0.408 | 0.349 |
-| side_s | latch | driven | 1 | 93.9 | 0.947 | 2 | 0.320 | 0.348 |
-| q* | sense | driven | 4 | 23.7 | 1.799 | 4 | 0.307 | 0.318 |
-| c_share | control | driven | 1 | 83.4 | 1.839 | 1 | 0.276 | 0.297 |
-| xp*.xsl.xsa_tail | sense | driven | 8 | 18.0 | 0.384 | 24 | 0.298 | 0.277 |
-| xp*.xsl.xsa_outr | sense | driven | 8 | 15.4 | 0.589 | 16 | 0.261 | 0.257 |
-| xp*.xsl.xsa_outl | sense | driven | 8 | 16.0 | 0.584 | 16 | 0.269 | 0.252 |
-| rwl* | decoder | driven | 1 | 66.6 | 1.809 | 1 | 0.217 | 0.218 |
-| rgt_en | control | driven | 1 | 65.2 | 0.511 | 4 | 0.240 | 0.217 |
-| ref_en_r | control | driven | 1 | 55.4 | 1.815 | 1 | 0.181 | 0.205 |
-| xp*.lsr | switch | rvss | 8 | 12.7 | 1.038 | 8 | 0.189 | 0.183 |
-| d*_q | latch | driven | 8 | 12.8 | 0.922 | 8 | 0.170 | 0.181 |
-| lclkd | latch | driven | 1 | 54.6 | 0.929 | 2 | 0.183 | 0.178 |
-| lclkb | latch | driven | 1 | 51.8 | 0.931 | 2 | 0.173 | 0.178 |
-| xp*.rbl_r | precharge | precharge | 8 | 43.5 | 0.389 | 16 | 0.487 | 0.159 |
-| xp*.xsl.xsa_dr | sense | driven | 4 | 10.6 | 0.955 | 8 | 0.145 | 0.159 |
-| xp*.xsl.xsa_dl | sense | driven | 4 | 10.4 | 0.941 | 8 | 0.141 | 0.151 |
-| xp*.xsl.xsa_qbi | sense | driven | 8 | 8.0 | 0.675 | 12 | 0.116 | 0.130 |
-| xp*.rbl_l | precharge | precharge | 8 | 46.2 | 0.234 | 24 | 0.467 | 0.120 |
-| xp*.xsl.xref_shb_l | reference | driven | 8 | 3.8 | 0.976 | 16 | 0.107 | 0.116 |
-| xp*.xsl.xref_predis | reference | driven | 8 | 3.6 | 0.920 | 16 | 0.096 | 0.111 |
-| xrdec.l* | decoder | driven | 1 | 23.7 | 1.868 | 1 | 0.080 | 0.084 |
-| xp*.xsl.xsa_qi | sense | driven | 8 | 5.1 | 0.689 | 12 | 0.077 | 0.083 |
-| xsae.d* | control | driven | 4 | 5.6 | 0.837 | 9 | 0.075 | 0.081 |
-| xp*.xwd.db | write | driven | 8 | 6.0 | 0.911 | 8 | 0.079 | 0.080 |
-| xp*.xsl.xsa_rb | sense | driven | 8 | 6.5 | 0.345 | 24 | 0.097 | 0.078 |
-| xp*.xsl.xsa_sb | sense | driven | 8 | 6.5 | 0.411 | 20 | 0.096 | 0.076 |
-| xid*.x | latch | driven | 8 | 4.5 | 0.373 | 24 | 0.072 | 0.073 |
-| rwl_en | control | driven | 1 | 19.8 | 0.948 | 2 | 0.068 | 0.072 |
-| xctl.shn | control | driven | 1 | 17.5 | 0.629 | 3 | 0.060 | 0.071 |
-| xctl.sh* | control | driven | 3 | 5.8 | 0.754 | 9 | 0.071 | 0.068 |
-| xsae.saeb | control | driven | 1 | 16.1 | 0.624 | 3 | 0.054 | 0.063 |
-| xrdec.xr*.wlb | decoder | driven | 8 | 11.8 | 0.167 | 16 | 0.057 | 0.060 |
-| xwdec.c* | decoder | driven | 5 | 6.5 | 0.509 | 8 | 0.048 | 0.050 |
-| xsae.m* | control | driven | 2 | 6.3 | 0.768 | 5 | 0.043 | 0.046 |
-| xwdec.t* | decoder | driven | 4 | 5.3 | 0.779 | 5 | 0.037 | 0.042 |
-| xctl.pbn | control | driven | 1 | 9.7 | 0.958 | 2 | 0.033 | 0.041 |
-| wa*_q | latch | driven | 5 | 4.7 | 0.571 | 7 | 0.034 | 0.039 |
-| xiwa*.x | latch | driven | 6 | 4.5 | 0.331 | 14 | 0.037 | 0.038 |
-| xctl.pf | control | driven | 1 | 9.6 | 0.497 | 4 | 0.034 | 0.037 |
-| vdd_ctl | control | plates | | | | | | -0.036 |
-| xctl.rlb | control | driven | 1 | 8.7 | 0.926 | 2 | 0.029 | 0.035 |
-| xctl.rwn | control | driven | 1 | 8.0 | 0.946 | 2 | 0.027 | 0.034 |
-| xwdec.h* | decoder | driven | 1 | 9.7 | 1.826 | 1 | 0.032 | 0.034 |
-| done | control | driven | 1 | 7.9 | 0.981 | 2 | 0.028 | 0.034 |
-| xsae.wlon | control | driven | 1 | 8.7 | 0.915 | 2 | 0.029 | 0.031 |
-| xctl.sad* | control | driven | 2 | 3.8 | 0.613 | 7 | 0.029 | 0.030 |
-| xrdec.xl*.pb | decoder | driven | 4 | 9.4 | 0.248 | 9 | 0.038 | 0.029 |
+| xp*.rvss_r | switch | driven | 8 | 33.0 | 1.682 | 8 | 0.800 | 0.879 |
+| pre_b | control | driven | 1 | 119.0 | 0.923 | 2 | 0.395 | 0.401 |
+| sae | control | driven | 1 | 112.6 | 1.826 | 1 | 0.370 | 0.400 |
+| xp*.xsl.xswl_lift_b | switch | driven | 8 | 10.5 | 1.818 | 8 | 0.274 | 0.372 |
+| xp*.xsl.xsa_xl | sense | driven | 8 | 14.8 | 0.957 | 16 | 0.408 | 0.355 |
+| xp*.xsl.xsa_xr | sense | driven | 8 | 14.6 | 0.951 | 16 | 0.401 | 0.341 |
+| q* | sense | driven | 4 | 23.7 | 1.811 | 4 | 0.309 | 0.316 |
+| c_share | control | driven | 1 | 80.3 | 1.828 | 1 | 0.264 | 0.285 |
+| xp*.xsl.xsa_tail | sense | driven | 8 | 17.8 | 0.386 | 24 | 0.296 | 0.272 |
+| xp*.xsl.xsa_outr | sense | driven | 8 | 15.4 | 0.588 | 16 | 0.260 | 0.259 |
+| xp*.xsl.xsa_outl | sense | driven | 8 | 16.0 | 0.590 | 16 | 0.271 | 0.240 |
+| xp*.xsl.xsa_sideb | sense | driven | 8 | 7.9 | 0.932 | 16 | 0.212 | 0.218 |
+| rgt_en | control | driven | 1 | 67.2 | 0.488 | 4 | 0.236 | 0.213 |
+| rwl* | decoder | driven | 1 | 63.5 | 1.819 | 1 | 0.208 | 0.211 |
+| ref_en_r | control | driven | 1 | 55.4 | 1.807 | 1 | 0.180 | 0.205 |
+| xp*.lsr | switch | rvss | 8 | 12.1 | 1.096 | 8 | 0.192 | 0.186 |
+| d*_q | latch | driven | 8 | 12.8 | 0.923 | 8 | 0.170 | 0.181 |
+| lclkb | latch | driven | 1 | 49.9 | 0.627 | 3 | 0.169 | 0.173 |
+| lclkd | latch | driven | 1 | 53.0 | 0.918 | 2 | 0.175 | 0.171 |
+| xp*.rbl_r | precharge | precharge | 8 | 43.5 | 0.391 | 16 | 0.490 | 0.168 |
+| xp*.xsl.xsa_dr | sense | driven | 4 | 10.8 | 0.945 | 8 | 0.146 | 0.163 |
+| xp*.xsl.xsa_dl | sense | driven | 4 | 10.3 | 1.832 | 4 | 0.136 | 0.153 |
+| xp*.rbl_l | precharge | precharge | 8 | 45.7 | 0.179 | 32 | 0.472 | 0.133 |
+| xp*.xsl.xsa_qbi | sense | driven | 8 | 7.9 | 0.940 | 8 | 0.106 | 0.131 |
+| xp*.xsl.xref_predis | reference | driven | 8 | 3.7 | 0.621 | 24 | 0.098 | 0.113 |
+| xp*.xsl.xref_shb_l | reference | driven | 8 | 3.8 | 0.636 | 24 | 0.105 | 0.112 |
+| xrdec.l* | decoder | driven | 1 | 28.4 | 1.911 | 1 | 0.098 | 0.097 |
+| xp*.xsl.xsa_rb | sense | driven | 8 | 6.5 | 0.298 | 28 | 0.098 | 0.091 |
+| xp*.xsl.xsa_sb | sense | driven | 8 | 6.5 | 0.350 | 24 | 0.098 | 0.089 |
+| xsae.d* | control | driven | 4 | 5.5 | 0.713 | 11 | 0.078 | 0.083 |
+| xp*.xwd.db | write | driven | 8 | 6.0 | 0.910 | 8 | 0.079 | 0.080 |
+| xp*.xsl.xsa_qi | sense | driven | 8 | 5.0 | 0.627 | 12 | 0.068 | 0.078 |
+| xctl.sad* | control | driven | 4 | 5.0 | 0.661 | 13 | 0.077 | 0.078 |
+| xid*.x | latch | driven | 8 | 4.5 | 0.372 | 24 | 0.072 | 0.073 |
+| xctl.sh* | control | driven | 3 | 5.8 | 0.956 | 7 | 0.070 | 0.072 |
+| xctl.shn | control | driven | 1 | 16.3 | 0.918 | 2 | 0.054 | 0.064 |
+| xsae.saeb | control | driven | 1 | 16.0 | 0.622 | 3 | 0.054 | 0.063 |
+| rwl_en | control | driven | 1 | 17.0 | 1.862 | 1 | 0.057 | 0.060 |
+| xctl.pbn | control | driven | 1 | 13.3 | 0.644 | 3 | 0.046 | 0.051 |
+| xwdec.c* | decoder | driven | 5 | 6.5 | 0.509 | 8 | 0.047 | 0.050 |
+| xsae.m* | control | driven | 2 | 6.4 | 0.757 | 5 | 0.043 | 0.047 |
+| xctl.sb | control | driven | 1 | 11.0 | 1.812 | 1 | 0.036 | 0.044 |
+| xwdec.t* | decoder | driven | 4 | 5.3 | 0.776 | 5 | 0.037 | 0.042 |
+| vdd_ctl | control | plates | | | | | | -0.041 |
+| xctl.sy | control | driven | 1 | 9.2 | 1.790 | 1 | 0.030 | 0.038 |
+| xiwa*.x | latch | driven | 6 | 4.5 | 0.330 | 14 | 0.037 | 0.038 |
+| xrdec.xl*.pb | decoder | driven | 4 | 10.0 | 0.285 | 8 | 0.041 | 0.037 |
+| xctl.rlb | control | driven | 1 | 8.7 | 1.809 | 1 | 0.028 | 0.037 |
+| wa*_q | latch | driven | 5 | 4.3 | 0.566 | 7 | 0.030 | 0.036 |
+| xctl.rwn | control | driven | 1 | 8.3 | 0.631 | 3 | 0.028 | 0.034 |
+| xwdec.h* | decoder | driven | 1 | 9.8 | 1.826 | 1 | 0.032 | 0.034 |
+| xctl.pf | control | driven | 1 | 9.4 | 0.505 | 4 | 0.034 | 0.033 |
+| done | control | driven | 1 | 7.6 | 0.971 | 2 | 0.026 | 0.032 |
+| xsae.wlon | control | driven | 1 | 8.9 | 0.913 | 2 | 0.029 | 0.032 |
+| xrdec.xr*.wlb | decoder | driven | 8 | 10.1 | 0.152 | 16 | 0.044 | 0.029 |
 | xid*.y | latch | driven | 8 | 1.8 | 0.665 | 12 | 0.026 | 0.029 |
 | xsae.doneb | control | driven | 1 | 7.8 | 0.475 | 4 | 0.027 | 0.029 |
-| xwdec.xl*.a | decoder | driven | 2 | 3.8 | 0.917 | 4 | 0.025 | 0.028 |
-| xctl.sb | control | driven | 1 | 6.6 | 1.877 | 1 | 0.022 | 0.027 |
+| xp*.rvss_l | switch | driven | | | | | | -0.028 |
+| xwdec.xl*.a | decoder | driven | 2 | 3.8 | 1.761 | 2 | 0.024 | 0.027 |
+| we_q | latch | driven | 1 | 7.2 | 1.845 | 1 | 0.024 | 0.027 |
 | start | control | driven | 1 | 6.8 | 0.657 | 3 | 0.024 | 0.025 |
-| xsae.minb | control | driven | 1 | 7.0 | 0.634 | 3 | 0.024 | 0.024 |
-| wloff | control | driven | 1 | 6.1 | 1.850 | 1 | 0.020 | 0.024 |
-| xp*.xsl.xsa_rn* | sense | driven | 16 | 1.2 | 0.510 | 28 | 0.030 | 0.023 |
-| we_q | latch | driven | 1 | 5.9 | 1.868 | 1 | 0.020 | 0.022 |
-| xp*.xsl.xref_rn* | reference | driven | 16 | 1.2 | 0.489 | 40 | 0.043 | 0.022 |
-| xwdec.xl*.ab | decoder | driven | 4 | 2.7 | 0.813 | 5 | 0.020 | 0.021 |
-| xctl.wloffb | control | driven | 1 | 5.0 | 0.534 | 4 | 0.019 | 0.021 |
-| xira*.x | latch | driven | 6 | 4.4 | 0.206 | 13 | 0.021 | 0.020 |
-| vdd_latch | latch | plates | | | | | | -0.019 |
-| xctl.rrn | control | driven | 1 | 4.3 | 1.821 | 1 | 0.014 | 0.018 |
-| lft_en | control | driven | 1 | 64.1 | 0.055 | 3 | 0.019 | -0.017 |
-| xp*.xsl.xr*_stack | switch | rvss | 32 | 1.0 | 0.293 | 32 | 0.017 | 0.017 |
-| xp*.xsl.xsa_sn* | sense | driven | 16 | 1.2 | 0.448 | 24 | 0.023 | 0.016 |
-| xp*.xsl.xsa_sideb | sense | driven | 8 | 8.2 | 0.029 | 16 | 0.007 | -0.016 |
-| xid*.ip | latch | driven | 8 | 1.4 | 0.313 | 20 | 0.016 | 0.016 |
+| vdd_array | array | plates | | | | | | -0.025 |
+| vdd_latch | latch | plates | | | | | | -0.023 |
+| wloff | control | driven | 1 | 5.8 | 0.953 | 2 | 0.020 | 0.023 |
+| xsae.minb | control | driven | 1 | 6.9 | 0.937 | 2 | 0.023 | 0.023 |
+| vdd_sa | sense | plates | | | | | | -0.023 |
+| xwdec.xl*.ab | decoder | driven | 4 | 2.7 | 0.810 | 5 | 0.020 | 0.021 |
+| xp*.xsl.xref_rn* | reference | driven | 16 | 1.2 | 0.480 | 40 | 0.042 | 0.021 |
+| xp*.xsl.xsa_rn* | sense | driven | 16 | 1.2 | 0.492 | 24 | 0.026 | 0.020 |
+| xctl.wloffb | control | driven | 1 | 5.0 | 0.410 | 5 | 0.018 | 0.020 |
+| xira*.x | latch | driven | 6 | 4.4 | 0.205 | 13 | 0.021 | 0.019 |
+| xctl.rrn | control | driven | 1 | 4.3 | 1.832 | 1 | 0.014 | 0.018 |
+| xp*.xsl.xsa_sn* | sense | driven | 12 | 1.2 | 0.583 | 20 | 0.026 | 0.018 |
+| xctl.pfb | control | driven | 1 | 4.0 | 0.932 | 2 | 0.014 | 0.017 |
+| xp*.xsl.xr*_stack | switch | rvss | 32 | 1.0 | 0.302 | 32 | 0.017 | 0.017 |
 | xwdec.xh*.pb | decoder | driven | 7 | 3.3 | 0.295 | 8 | 0.014 | 0.016 |
-| xp*.xsl.xref_ln* | reference | driven | 16 | 1.7 | 0.062 | 88 | 0.017 | 0.015 |
-| xiwa*.y | latch | driven | 4 | 1.8 | 0.663 | 6 | 0.013 | 0.015 |
-| xctl.pfb | control | driven | 1 | 3.7 | 0.917 | 2 | 0.012 | 0.014 |
-| xsae.s* | control | driven | 2 | 4.2 | 0.187 | 8 | 0.011 | 0.013 |
-| xp*.xsl.xswr_lift_b | switch | driven | | | | | | -0.013 |
-| xctl.rw* | control | driven | 2 | 2.3 | 0.322 | 9 | 0.012 | 0.013 |
-| xctl.clk_b | control | driven | 1 | 2.7 | 0.449 | 5 | 0.011 | 0.012 |
-| vdd_sw | switch | plates | | | | | | 0.012 |
-| xwdec.xh*.s* | decoder | driven | 16 | 1.4 | 0.278 | 20 | 0.014 | 0.012 |
-| xp*.xsl.xsa_bn* | sense | driven | 8 | 1.2 | 0.412 | 16 | 0.014 | 0.011 |
-| xp*.xsl.xsa_qn* | sense | driven | 8 | 1.1 | 0.439 | 12 | 0.011 | 0.011 |
-| vdd_sa | sense | plates | | | | | | 0.011 |
-| xctl.pbp | control | driven | 1 | 3.0 | 0.423 | 4 | 0.009 | 0.010 |
-| xid*.in | latch | driven | 8 | 0.6 | 0.656 | 12 | 0.009 | 0.009 |
-| xp*.xsl.xr*_q | array | driven | 8 | 4.3 | 0.020 | 8 | 0.001 | -0.009 |
-| xp*.xsl.xl*_q | array | driven | 12 | 4.3 | 0.056 | 12 | 0.005 | 0.009 |
-| vdd_dec | decoder | plates | | | | | | -0.008 |
-| xiwa*.ip | latch | driven | 6 | 1.4 | 0.263 | 13 | 0.009 | 0.008 |
-| xp*.xr*.stack | switch | rvss | 8 | 1.0 | 0.537 | 12 | 0.011 | 0.007 |
-| xiwe.y | latch | driven | 1 | 1.8 | 0.983 | 2 | 0.006 | 0.007 |
-| xctl.sha | control | driven | 1 | 2.5 | 0.343 | 5 | 0.008 | 0.007 |
-| xiside.y | latch | driven | 1 | 1.8 | 1.828 | 1 | 0.006 | 0.007 |
-| xid*.fp | latch | driven | 8 | 0.7 | 0.314 | 20 | 0.008 | 0.006 |
-| vdd_array | array | plates | | | | | | -0.005 |
-| other latch nodes | latch | | | | | | | 0.026 |
-| other decoder nodes | decoder | | | | | | | 0.005 |
-| other control nodes | control | | | | | | | 0.010 |
-| other precharge nodes | precharge | | | | | | | -0.001 |
-| other reference nodes | reference | | | | | | | 0.000 |
-| other switch nodes | switch | | | | | | | 0.000 |
-| other sense nodes | sense | | | | | | | -0.001 |
-| other write nodes | write | | | | | | | 0.003 |
-| other array nodes | array | | | | | | | -0.002 |
+| xp*.xsl.xref_ln* | reference | driven | 16 | 1.7 | 0.087 | 64 | 0.017 | 0.015 |
+| xctl.sopen | control | driven | 1 | 3.6 | 0.484 | 4 | 0.013 | 0.015 |
+| xiwa*.y | latch | driven | 4 | 1.8 | 0.664 | 6 | 0.013 | 0.015 |
+| xid*.ip | latch | driven | 8 | 1.4 | 0.317 | 20 | 0.016 | 0.014 |
+| xsae.s* | control | driven | 2 | 4.2 | 0.157 | 11 | 0.013 | 0.014 |
+| xctl.rw* | control | driven | 2 | 2.2 | 0.346 | 8 | 0.011 | 0.012 |
+| xwdec.xh*.s* | decoder | driven | 16 | 1.4 | 0.277 | 20 | 0.014 | 0.012 |
+| xctl.clk_b | control | driven | 1 | 2.7 | 0.427 | 5 | 0.010 | 0.012 |
+| xctl.shut | control | driven | 1 | 2.5 | 0.437 | 5 | 0.010 | 0.011 |
+| xp*.xsl.xsa_bn* | sense | driven | 8 | 1.1 | 0.681 | 8 | 0.011 | 0.011 |
+| xp*.xsl.xsa_qn* | sense | driven | 8 | 1.1 | 0.352 | 16 | 0.011 | 0.010 |
+| xctl.pbp | control | driven | 1 | 3.0 | 0.416 | 4 | 0.009 | 0.010 |
+| xid*.in | latch | driven | 8 | 0.6 | 0.657 | 12 | 0.009 | 0.009 |
+| xp*.xsl.xl*_q | array | driven | 12 | 4.3 | 0.074 | 12 | 0.007 | 0.008 |
+| xp*.xr*.stack | switch | rvss | 8 | 0.9 | 0.546 | 12 | 0.011 | 0.008 |
+| xp*.xsl.xr*_q | array | driven | 8 | 4.3 | 0.018 | 8 | 0.001 | -0.007 |
+| xiwe.y | latch | driven | 1 | 1.8 | 0.973 | 2 | 0.006 | 0.007 |
+| xiwa*.ip | latch | driven | 6 | 1.4 | 0.268 | 13 | 0.009 | 0.007 |
+| vdd_sw | switch | plates | | | | | | 0.006 |
+| xid*.fp | latch | driven | 8 | 0.7 | 0.315 | 20 | 0.008 | 0.006 |
+| xctl.sha | control | driven | 1 | 2.7 | 0.343 | 5 | 0.008 | 0.006 |
+| vdd_dec | decoder | plates | | | | | | -0.006 |
+| xp*.wblb_l | write | driven | | | | | | 0.006 |
+| other latch nodes | latch | | | | | | | 0.022 |
+| other decoder nodes | decoder | | | | | | | 0.006 |
+| other control nodes | control | | | | | | | 0.009 |
+| other precharge nodes | precharge | | | | | | | -0.000 |
+| other reference nodes | reference | | | | | | | -0.001 |
+| other switch nodes | switch | | | | | | | -0.000 |
+| other sense nodes | sense | | | | | | | -0.000 |
+| other write nodes | write | | | | | | | -0.004 |
+| other array nodes | array | | | | | | | -0.001 |

@@ -12,7 +12,9 @@ and about 0.9 pJ more goes into the gates of those two blocks and of the
 reference, on the control lines that drive them. Section 6 gives what would
 close the rest. Section 8 takes the worst cycle of the extracted slice apart
 node by node and puts the floor of a circuit that meets every other row at
-about 6.4 pJ, above the specification's 4.0 pJ.
+about 6.4 pJ, above the specification's 4.0 pJ. Attempts 4 and 5 (sections
+9 and 10) take the worst cycle from 8.18 to 7.91 pJ on the extracted slice,
+and section 11 puts the floor after them at about 6.7 pJ.
 
 Every figure below is the worst read cycle without a write, rising edge to
 rising edge, of the read bench at the named corner, on the schematic. The
@@ -269,16 +271,19 @@ generated and is regenerated on whatever circuit the tree holds. The bench
 takes its snapshots in cycle ENERGY_CYCLE (26 by default), and the generator
 refuses a run whose worst read cycle is another.
 
-The figures in this section come from one run of the energy bench (signoff
-sim at tt, extracted slice, commit b7fb7cf), which took 20.5 minutes and
-3.3 GB on one core, and the generator 35 s more. The worst read cycle is cycle 26, the
+The figures in this section come from one run of `make energy-table` (signoff
+sim of the energy bench at tt, extracted slice, commit 9cfd49c, with the side
+latch in the control block and the control drivers sized to the macro's
+lines), which took about 17 minutes and 3.3 GB on one core, and the
+generator about 3 minutes more. The worst read cycle is cycle 26, the
 read of row 9 on the right just after row 9 on the left, with Q going from
 A5 to 5A (four bits rise). The next cycle's inputs change 1.0 ns before its
-edge and pass the open latches inside cycle 26, so that the next read's side
-change, the next write's data and write address, and the RVSS lines of the
-new side all switch in this cycle. It takes 8.099 pJ. The README's read
-bench gives 8.11 pJ, and a run of the energy bench with its stops in another
-cycle gave 8.107 pJ for cycle 26, so the stops move the figure by 0.1%.
+edge and pass the open latches inside cycle 26, so that the next write's
+data and write address and the RVSS lines of the new side switch in this
+cycle. It takes 8.174 pJ. A first run of the same bench on commit b7fb7cf,
+before the side latch moved, gave 8.099 pJ, and a run with its stops in
+another cycle gave 8.107 pJ for cycle 26, so the stops move the figure by
+0.1%.
 
 ### 8.2 Agreement with the meters
 
@@ -287,20 +292,20 @@ cycle in the same run.
 
 | Group | Nodes, pJ | Meter, pJ | Nodes over meter |
 |---|---|---|---|
-| latch | 1.181 | 1.107 | +6.7% |
-| decoder | 0.590 | 0.557 | +5.9% |
-| control | 2.338 | 2.210 | +5.8% |
-| precharge | 0.279 | 0.282 | -1.1% |
-| reference | 0.264 | 0.227 | +16% |
-| switch | 1.403 | 1.324 | +6.0% |
-| sense | 2.543 | 2.282 | +11% |
-| write | 0.083 | 0.086 | -3.5% |
-| array | -0.007 | 0.023 | -0.030 pJ |
-| total | 8.674 | 8.099 | +7.1% |
+| latch | 0.803 | 0.755 | +6.3% |
+| decoder | 0.576 | 0.556 | +3.6% |
+| control | 2.473 | 2.356 | +5.0% |
+| precharge | 0.300 | 0.279 | +7.5% |
+| reference | 0.260 | 0.229 | +14% |
+| switch | 1.440 | 1.380 | +4.3% |
+| sense | 2.744 | 2.517 | +9.0% |
+| write | 0.082 | 0.085 | -3.5% |
+| array | -0.025 | 0.015 | -0.040 pJ |
+| total | 8.653 | 8.174 | +5.9% |
 
-The nodes account for the whole cycle, and overstate it by 0.58 pJ. The
+The nodes account for the whole cycle, and overstate it by 0.48 pJ. The
 table leaves short-circuit and leakage current out, which would put the
-meters above the nodes, so the capacitance model itself reads high by 7% or
+meters above the nodes, so the capacitance model itself reads high by 6% or
 more. The cause was found on a four-stage inverter chain of the kit's
 devices (tapered 1, 2, 4 and 8 um, 50 fF at the end), run in ngspice
 directly with a supply source on each stage and the same snapshots. The
@@ -326,26 +331,29 @@ The table below sums the nodes by the parts that the candidates act on
 
 | Part | Cell | pJ |
 |---|---|---|
-| StrongARM internal nodes (XL, XR, OUTL, OUTR, TAIL) | sense_amp | 1.49 |
-| PRE_B, SAE and C_SHARE lines | control | 1.08 |
-| RVSS lines and the read stacks they lift | rvss_switch | 1.03 |
-| Control and SAE timing chains and predrivers | control, sae_delay | 0.89 |
-| Steering, SR latch and Q driver input | sense_amp | 0.72 |
-| Input latches and their outputs, next cycle's data and addresses | input_latch | 0.50 |
-| REF_EN, LFT_EN and RGT_EN lines | control | 0.40 |
-| Read decoder and wordline | row_decoder | 0.39 |
-| RVSS switch predrivers | rvss_switch | 0.36 |
-| Latch clock pair | input_latch | 0.36 |
-| SIDE_S line | input_latch | 0.35 |
+| StrongARM internal nodes (XL, XR, OUTL, OUTR, TAIL) | sense_amp | 1.47 |
+| PRE_B, SAE and C_SHARE lines | control | 1.09 |
+| RVSS lines and the read stacks they lift | rvss_switch | 1.07 |
+| Control and SAE timing chains, predrivers and the side latch | control, sae_delay | 1.02 |
+| Steering, SR latch and Q driver input | sense_amp | 0.98 |
+| Input latches and their outputs, next cycle's data and addresses | input_latch | 0.48 |
+| REF_EN, LFT_EN and RGT_EN lines | control | 0.42 |
+| Read decoder and wordline | row_decoder | 0.38 |
+| RVSS switch predrivers | rvss_switch | 0.37 |
+| Latch clock pair | input_latch | 0.34 |
 | Q outputs, four rising into 20 fF and a kit input | sense_amp | 0.32 |
-| Read bitlines, restored while PRE_B is low | precharge | 0.28 |
+| Read bitlines, restored while PRE_B is low | precharge | 0.30 |
 | Reference share gates and capacitors | reference | 0.26 |
 | Write decoder, from the next write address | row_decoder | 0.21 |
 | Write driver inputs, from the next data | write_driver | 0.08 |
+| SIDE_S line, which falls in this cycle | control | 0.00 |
 
 The excess over 4.0 pJ is carried by four cells. The sense amplifiers take
-2.28 pJ on their meter, the control block and SAE delay 2.21 pJ, the RVSS
-switches 1.32 pJ and the input latches 1.11 pJ, 6.9 pJ together. The lines
+2.52 pJ on their meter, the control block and SAE delay 2.36 pJ, the RVSS
+switches 1.38 pJ and the input latches 0.76 pJ, 7.0 pJ together. Against the
+run on commit b7fb7cf, the side line left the latch group for the control
+block, and the steering rose by 0.26 pJ, since each sense amplifier's
+inverted side node now switches inside the read that changes the side. The lines
 that the control block drives into the pairs are mostly wire. PRE_B is
 115 fF (64 fF of it wire and the slice's drawn couplings, 45 fF of gates in
 the pairs), SAE 110 fF (72 fF wire) and C_SHARE 83 fF (54 fF wire), and
@@ -393,47 +401,278 @@ which keeps a circuit that meets every other row.
 
 | Group | Meter, pJ | Removed, pJ | Floor, pJ | What stays |
 |---|---|---|---|---|
-| sense | 2.28 | 0.50 | 1.78 | the four internal nodes reset every cycle, the SR latch and the 0.32 pJ of Q load |
-| control | 2.21 | 0.25 | 1.96 | PRE_B, SAE, C_SHARE, REF_EN and the side enables across 8 pairs, the timing chains |
-| switch | 1.32 | 0.45 | 0.87 | half the RVSS line swing and the predrivers |
-| latch | 1.11 | 0.23 | 0.88 | the latch clock, the read address and the 94 fF SIDE_S line |
-| decoder | 0.56 | 0.21 | 0.35 | the read wordline (67 fF) and its decoder |
+| sense | 2.52 | 0.50 | 2.02 | the four internal nodes reset every cycle, the SR latch and the 0.32 pJ of Q load |
+| control | 2.36 | 0.25 | 2.11 | PRE_B, SAE, C_SHARE, REF_EN and the side enables across 8 pairs, the timing chains and the side latch |
+| switch | 1.38 | 0.45 | 0.93 | half the RVSS line swing and the predrivers |
+| latch | 0.76 | 0.23 | 0.53 | the latch clock and the read address |
+| decoder | 0.56 | 0.21 | 0.35 | the read wordline (64 fF) and its decoder |
 | precharge | 0.28 | 0.02 | 0.26 | read-1 restore and the reference drop |
 | reference | 0.23 | 0 | 0.23 | share gates and PREDIS |
 | write | 0.09 | 0.08 | 0.01 | |
 | array | 0.02 | 0 | 0.02 | |
-| total | 8.10 | 1.74 | 6.36 | |
+| total | 8.17 | 1.74 | 6.43 | |
 
 The floor is about 6.4 pJ, and with every saving half as large again it
 still comes to 5.5 pJ. It lies above the specification's 4.0 pJ. On this
 architecture and the specification's bench the read energy row is out of
 reach, because the drawn control lines into the pairs, the RVSS lines that
-the reference technique toggles at every side change, the sense amplifier
-and the 94 fF side line alone take more than 4.0 pJ. The side-line repair now
-under way adds a buffered line, which will raise the latch group, not lower
-it.
+the reference technique toggles at every side change and the sense amplifier
+alone take more than 4.0 pJ. The side-line repair moved the side latch into
+the control block with a stronger driver, and the worst cycle rose from 8.10
+to 8.17 pJ with it.
 
-### 8.6 Attempts 4 and 5 proposed
+### 8.6 Attempts 4 and 5 chosen
 
-Two attempts are proposed, each on the circuit that the sense amplifier,
-control-driver and side-line changes leave, each followed by the energy
-table and the read bench at every corner and the crossings:
+The sense amplifier candidate of section 8.4 was not taken for attempt 4,
+because the macro needs a shorter decision, not a smaller input pair (note
+on the sense amplifier decision time). The two attempts made act on the
+input path and the RVSS switch. Attempt 4 makes the data and write-address
+inputs edge-triggered, which section 8.4 put at 0.45 pJ of the worst cycle.
+Attempt 5 adds to it the RVSS line driver's NMOS halved with its predriver,
+put at 0.1 pJ. The charge share between the two RVSS lines of a pair, about
+0.35 pJ, needs an edge detector, a share line across the pairs and a
+floating line driver, and was left for a later cut.
 
-- Attempt 4, the sense amplifier. Input pair 2.5 um wide, XL and XR left
-  without reset if the offset bench shows no memory, minimum output
-  inverters and steering. Expected saving 0.5 pJ. It costs offset margin
-  (about 5.8 mV sigma against the 6.5 mV target and the specification's
-  8 mV) and SAE to Q time, so it must be weighed against the staged tail
-  that the macro's access needs, and it is redrawn and re-extracted.
-- Attempt 5, the RVSS lines and the input path. Charge sharing between the
-  two RVSS lines of a pair at a side change, the line driver's NMOS halved
-  with its predriver, and master-slave data and write-address latches.
-  Expected saving 0.9 pJ (0.35, 0.1 and 0.45 net of the added clock load).
-  It costs an edge detector on LFT_EN gated by RE, a share line across the
-  pairs, a line driver that can float, a setup of RA[0] that must hold the
-  share, and a later start of the write decode.
+Neither attempt is in the product. Both are recorded below on working copies
+of commit 1908905, whose circuits are those of the present design. Together
+they reach 7.91 pJ, and the row stays out of reach. Taking them in would
+move the write decode behind the clock edge and redraw the RVSS switch, so
+the march, the macro window and the whole macro would have to be run again.
 
-Both together would bring the worst cycle to about 6.7 pJ from the present
-8.1 pJ, still above 4.0 pJ, and would be the analysis that the row's
-out-of-reach request needs beside the three recorded attempts.
+## 9 Attempt 4: edge-triggered data and write address
 
+### 9.1 The change
+
+Each data and write-address input now passes two input latches in series.
+The first is the usual latch on the shared clock pair (LCLKB, LCLKD) and is
+open while CLK is low. The second is clocked by a write clock pair (WCLKB,
+WCLKD), which a NAND of CLK and WE_Q and an inverter make in the top, so it
+is open only in the high phase of a cycle whose latched WE is high. During a
+read the next cycle's data and write address stop at the first latch, and
+they reach the write drivers and the write decoder only in the cycle that
+writes them. RE, WE and RA keep one latch each. The macro has 22 second
+latches (D[15:0] and WA[5:0]) and the read bench 14.
+
+The write clock is made by the devices below, in every top that
+scripts/gen_netlist.tcl writes.
+
+| Device | Kind | W/L, um | Node and load |
+|---|---|---|---|
+| XWCKAP, XWCKBP | pfet_01v8_hvt, parallel | 2.52/0.15 | WCLKD, 65 fF in the macro |
+| XWCKAN, XWCKBN | nfet_01v8, series, CLK next to the output | 2.52/0.15 | WCLKD |
+| XWCKIP | pfet_01v8_hvt | 2.52/0.15 | WCLKB, 50 fF in the macro |
+| XWCKIN | nfet_01v8 | 2.0/0.15 | WCLKB |
+
+At the falling edge of CLK the first latches reopen while the second ones
+close, so a new value must not cross the first latch before the second has
+shut. The latch bench checks this case, with D changing inside the high
+phase of a write cycle.
+
+Section 8.4 found that in the worst cycle of the present circuit (cycle 26)
+the next write's data and write address crossed the open latches and
+switched D0_Q to D7_Q (0.18 pJ), the latches themselves (about 0.1 pJ), the
+write decoder's predecode (0.21 pJ) and the write drivers' inputs
+(0.08 pJ). The expected saving was 0.45 pJ, net of the new clock's load.
+
+The cost is a later write decode. WA_Q now settles after the rising edge of
+a write cycle, not before it, and the write pulse, which starts four stages
+after DONE, must still find the row decoded. Every write of the read bench
+landed at the five corners of section 10, which carries this change.
+
+### 9.2 Runs
+
+The runs of sections 9 and 10 are listed below, each a signoff run folder of
+25 December 2026. Copy a4 is commit 1908905 with the changes of
+this section, uncommitted. Copy a5 is commit 91c400a (whose circuits are
+those of 1908905) with the changes of sections 9 and 10, uncommitted. Copy
+base is commit 1908905 unchanged. The slice is the extracted one in every
+read bench run, and the latch bench uses schematics only.
+
+| Folder | Copy | Bench | Corner | Netlist |
+|---|---|---|---|---|
+| a4_latch_tt, a4_latch_ss_cold, a4_latch_ff_hot, a4_latch_fs_cold, a4_latch_sf_hot | a4 | latch (benches/blocks/blocks.toml) | as named | schematic |
+| a4_read_tt | a4 | read | tt and tt at 1.4 V | extracted slice |
+| a5_read_tt, a5_read_ss_cold, a5_read_ff_hot, a5_read_fs_cold, a5_read_sf_hot | a5 | read | as named, each also at 1.4 V | extracted slice |
+| base_read_tt | base | read | tt and tt at 1.4 V | extracted slice |
+| a5_slice_signoff | a5, first drawing of section 10 | signoff run of signoff/slice.toml | tt | drawn slice, failed DRC and LVS |
+| a5_slice_signoff_2 | a5 | signoff run of signoff/slice.toml | tt | drawn slice |
+| a5_offset_tt | a5 | offset, stopped after 41 of 50 samples | tt | extracted slice |
+
+### 9.3 Latch bench
+
+The latch bench now holds the pair of a data input beside the single latch
+of RE, RA and WE, with the write clock loaded as in the macro. It writes at
+two edges with a read between them and searches setup and hold of both.
+The figures below are from the a4_latch runs.
+
+| Corner | setup_ps | hold_ps | write_setup_ps | write_hold_ps | write_clk_q_ns | errors |
+|---|---|---|---|---|---|---|
+| tt | -11.1 | 189.2 | -8.8 | 186.8 | 0.394 | 0 |
+| ss_cold | 10.3 | 185.1 | 11.1 | 179.7 | 0.610 | 0 |
+| ff_hot | -19.4 | 229.5 | -17.8 | 227.2 | 0.296 | 0 |
+| fs_cold | 17.1 | 211.7 | 18.7 | 209.4 | 0.471 | 0 |
+| sf_hot | -27.8 | 212.9 | -25.4 | 209.8 | 0.485 | 0 |
+
+The pair's setup and hold are those of its first latch within 2.5 ps and
+6 ps, so D and WA keep the timing of the other inputs. write_clk_q_ns is the
+time from the rising edge of a write cycle to the pair's output, the new
+start of the write decode and of the write drivers' data.
+
+### 9.4 Read bench at tt
+
+The read bench at tt printed (a4_read_tt):
+
+| Corner | errors | access_ns | dv_read0_mv | dv_read1_mv | energy_pj |
+|---|---|---|---|---|---|
+| tt | 0 | 2.222 | 154.7 | 380.7 | 8.121 |
+| tt, 1.4 V | 0 | 4.028 | 67.2 | 194.6 | 5.206 |
+
+The present circuit, run the same way, printed errors 0, access_ns 2.232,
+dv_read0_mv 152.7, dv_read1_mv 403.5 and energy_pj 8.181 (base_read_tt,
+tt), and errors 0 at 1.4 V. Its worst cycle is cycle 26, at 8.181 pJ,
+where the energy bench of section 8 on the same circuit gives 8.174 pJ.
+
+scripts/read_cycle_energy.tcl integrates the supply meters of every
+read-only cycle as the read check does. It gives the split below for the
+two cycles that matter (tt, pJ).
+
+| Run | latch | decoder | control | precharge | reference | switch | sense | write | array | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| section 8, cycle 26 | 0.755 | 0.556 | 2.356 | 0.279 | 0.229 | 1.380 | 2.517 | 0.085 | 0.015 | 8.174 |
+| base_read_tt, cycle 26 | 0.754 | 0.561 | 2.352 | 0.279 | 0.232 | 1.378 | 2.524 | 0.085 | 0.016 | 8.181 |
+| a4_read_tt, cycle 26 | 0.613 | 0.373 | 2.351 | 0.277 | 0.229 | 1.392 | 2.530 | 0.003 | 0.015 | 7.782 |
+| base_read_tt, cycle 19 | 0.373 | 0.411 | 2.675 | 0.427 | 0.208 | 1.454 | 2.576 | -0.001 | -0.009 | 8.115 |
+| a4_read_tt, cycle 19 | 0.374 | 0.416 | 2.673 | 0.440 | 0.205 | 1.451 | 2.564 | -0.001 | -0.001 | 8.121 |
+
+In cycle 26 the attempt saves 0.40 pJ, near the 0.45 pJ expected: the
+latch group falls by 0.14 pJ, the write decoder (decoder group) by 0.19 pJ
+and the write drivers by 0.08 pJ. energy_pj falls only from 8.181 to
+8.121 pJ, because the worst read cycle is now cycle 19, which was already
+within 0.07 pJ of cycle 26. Cycle 19 reads 3L (FF) right after a read of 2R
+(00), so the side changes, all eight Q outputs rise and every RVSS line
+toggles, and no write follows it, so the attempt has nothing to save there.
+
+## 10 Attempt 5: RVSS line driver sized to one read current
+
+### 10.1 The change
+
+The RVSS switch's line driver NMOS was halved and its predriver scaled with
+it, in cells/rvss_switch.sp and in the drawn cell (layout/rvss_switch.tcl).
+The pull-up is unchanged.
+
+| Device | Role | W/L before, um | W/L now, um |
+|---|---|---|---|
+| XPD | line driver pull-down, two fingers | 4.0/0.15 | 2.0/0.15 |
+| XPU | line driver pull-up, two fingers | 2.0/0.15 | 2.0/0.15 |
+| XNI | predriver NMOS | 0.65/0.15 | 0.42/0.15 |
+| XPI | predriver PMOS | 1.3/0.15 | 0.84/0.15 |
+
+The pull-down only has to sink the read current of the one cell that a
+column reads. By hand estimate half its width holds the line within about
+40 mV of ground under a read-1 current, against about 20 mV before. The
+narrower driver takes 2 um of gate off LIFT_B and half its drain junction
+off the RVSS line, and the predriver, kept at a fan-out of about 3, takes
+less from REF_EN. Section 8.4 expected about 0.1 pJ. The cost is read-1 current
+lost to the larger drop, which the read-1 margin at ff_hot must absorb: the
+read-1 swing there must stay at least 75 mV above the reference drop.
+
+The first drawing of the narrow cell changed only the widths and failed DRC
+and LVS of the slice. It was redrawn (note on the RVSS switch redrawn
+narrow), after which the slice's sign-off (a5_slice_signoff_2) gives the
+results below.
+
+| Check | Result |
+|---|---|
+| DRC (Magic and KLayout) | pass |
+| LVS | pass, circuits match uniquely |
+| Extraction | pass |
+| Offset sigma, 50 samples at tt | no figure: sample 41 did not finish within the bench's 2 minutes on the shared machine |
+| Verdict | SIGNOFF FAIL, on the offset row alone |
+
+A second run of the offset bench alone (signoff sim of signoff/slice.toml,
+tt, 50 samples, run folder a5_offset_tt) was stopped after 41 samples. Its
+samples 1 to 40 repeat those of the sign-off run exactly, as the seeds are
+fixed, and its sample 41 gives 9.54 mV. The 50 samples of the two runs
+together give an offset sigma of 4.59 mV (4.64 mV with n - 1) about a mean
+of 0.03 mV, against 4.60 mV in the README's CI run, so the narrower switch
+shows no effect on the offset. That figure is put together from two runs and
+is not the row's verdict.
+
+### 10.2 Read bench at every corner
+
+Attempt 5 carries attempt 4. The read bench gave the figures below (runs
+a5_read_CORNER, extracted slice), each corner with its run at 1.4 V.
+
+| Corner | errors | access_ns | dv_read0_mv | dv_read1_mv | energy_pj |
+|---|---|---|---|---|---|
+| tt | 0 | 2.230 | 154.5 | 384.2 | 7.913 |
+| ss_cold | 0 | 3.450 | 74.8 | 362.0 | 6.706 |
+| ff_hot | 0 | 1.775 | 175.8 | 205.6 | 9.987 |
+| fs_cold | 0 | 2.792 | 126.9 | 272.4 | 6.296 |
+| sf_hot | 0 | 2.728 | 127.0 | 301.0 | 6.346 |
+| tt, 1.4 V | 0 | 4.037 | 68.6 | 182.0 | 5.009 |
+| ss_cold, 1.4 V | 0 | 5.592 | 62.5 | 160.7 | 5.109 |
+| ff_hot, 1.4 V | 18 | 3.384 | 112.5 | -61.7 | 4.521 |
+| fs_cold, 1.4 V | 0 | 4.296 | 63.7 | 138.6 | 5.053 |
+| sf_hot, 1.4 V | 0 | 3.791 | 74.3 | 212.8 | 4.959 |
+
+Every row of the read bench other than read energy is met at every corner.
+dv_read1 at ff_hot is 205.6 mV, far above the 75 mV that the read-1 swing
+must keep there. The 1.4 V runs are judged only at tt, where the stretch
+row is met. At ff_hot and 1.4 V the reads fail with 18 errors, and
+signoff/pending records the same failure of the present circuit at ff,
+85 C and 1.4 V (the shortest read wordline is too short for the cell
+current there). The present circuit was not run at ff_hot and 1.4 V here,
+so whether the halved pull-down adds to those errors is not known.
+
+At tt the worst cycle is still cycle 19. Against attempt 4 alone
+(a4_read_tt) its split moves as below (pJ).
+
+| Run | latch | decoder | control | precharge | reference | switch | sense | write | array | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| a4_read_tt, cycle 19 | 0.374 | 0.416 | 2.673 | 0.440 | 0.205 | 1.451 | 2.564 | -0.001 | -0.001 | 8.121 |
+| a5_read_tt, cycle 19 | 0.374 | 0.416 | 2.649 | 0.431 | 0.205 | 1.277 | 2.568 | -0.001 | -0.006 | 7.913 |
+| a4_read_tt, cycle 26 | 0.613 | 0.373 | 2.351 | 0.277 | 0.229 | 1.392 | 2.530 | 0.003 | 0.015 | 7.782 |
+| a5_read_tt, cycle 26 | 0.612 | 0.373 | 2.326 | 0.271 | 0.229 | 1.240 | 2.532 | 0.002 | 0.012 | 7.596 |
+
+The switch group falls by 0.17 pJ and the control group, which drives
+REF_EN into the predrivers, by 0.02 pJ. The saving of 0.21 pJ in the worst
+cycle is twice the 0.1 pJ that section 8.4 expected, because the drain and
+gate taken off the RVSS line and LIFT_B count as well as the predriver.
+
+## 11 The row stays out of reach
+
+The best figure reached is 7.913 pJ at tt (a5_read_tt, extracted slice),
+0.27 pJ below the present circuit's 8.181 pJ (base_read_tt) and still about
+twice the specification's 4.0 pJ. The runs correct the floor of section 8.5
+in three ways. The worst cycle is now cycle 19, in which the edge-triggered
+inputs save nothing, so their 0.45 pJ no longer comes off the worst cycle.
+The RVSS driver saved 0.21 pJ rather than 0.1 pJ. In cycle 19 the control
+group takes 2.65 pJ, against the 2.36 pJ of cycle 26 from which section 8.5
+starts.
+The table below takes the savings of section 8.4 that no attempt has yet
+made from cycle 19 of attempt 5, with the same figures as section 8.5.
+
+| Group | Cycle 19 of a5_read_tt, pJ | Still to remove, pJ | Floor, pJ |
+|---|---|---|---|
+| sense | 2.57 | 0.50 | 2.07 |
+| control | 2.65 | 0.25 | 2.40 |
+| switch | 1.28 | 0.35 | 0.93 |
+| latch | 0.37 | 0.05 | 0.32 |
+| decoder | 0.42 | 0 | 0.42 |
+| precharge | 0.43 | 0.02 | 0.41 |
+| reference | 0.21 | 0 | 0.21 |
+| write and array | -0.01 | 0 | -0.01 |
+| total | 7.91 | 1.17 | 6.74 |
+
+The floor is about 6.7 pJ, up from 6.4 pJ, and with every remaining saving
+half as large again it still comes to 6.2 pJ. It lies above 4.0 pJ for the
+reason section 8.5 gives: the drawn control lines into the pairs, the RVSS
+lines that the reference technique toggles at every side change and the
+sense amplifiers take more than 4.0 pJ on their own in a read of all ones
+after a side change, and no periphery change reaches them.
+
+Attempt 4 was run on the read bench at tt only. Attempt 5 was run at all
+five corners. The energy bench (section 8) was not run on either attempt,
+so the node table in doc/read_energy_table.md still describes the present
+circuit.
