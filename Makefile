@@ -7,10 +7,12 @@ IVERILOG ?= iverilog
 CONFIG   := signoff/sacrbl.toml
 
 # Parallel runs follow the machine: one a core, and no more than the free
-# memory holds at 3.2 GB a run. A read of the 16x16 bench holds 3.3 GB, a
-# march 2.2 GB and the other benches well under 1 GB, and at most five reads
-# run at once, so 3.2 GB a run leaves room on a 24 GB machine.
-JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.2 * 1024 * 1024)); \
+# memory holds at 3.1 GB a run. A read of the 16x16 bench holds 3.3 GB, a
+# march 2.2 GB and the other benches well under 1 GB. At most five reads run
+# at once, and with two marches beside them seven runs hold about 21 GB, so
+# 3.1 GB a run gives seven on an idle 24 GB machine, where 3.2 GB gave six
+# whenever less than 22.4 GB was free.
+JOBS     ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / (3.1 * 1024 * 1024)); \
                 if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 .PHONY: all netlist stimulus rtl layout layout-plot crossings generated-check unit-tests logic-bench signoff test read blocks macro-read macro-model plots flow energy-table clean

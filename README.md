@@ -108,7 +108,7 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
 CI needs eight cores and 24 GB of memory. make runs as many simulations at a
-time as the free memory holds at 3.2 GB each, and never more than the
+time as the free memory holds at 3.1 GB each, and never more than the
 cores. With fewer cores the march runs one after another and CI passes its
 120-minute limit.
 
