@@ -11,16 +11,7 @@ set work [file join $root build tests energy_table]
 file mkdir $work
 source $generator
 
-set failures 0
-proc expect {name condition} {
-    global failures
-    if {![catch {uplevel 1 [list expr $condition]} result] && $result} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] expect.tcl]
 
 proc near {value target tolerance} {
     return [expr {abs($value - $target) <= $tolerance}]

@@ -10,16 +10,7 @@ file delete -force $work
 file mkdir $work
 source [file join $root scripts macro_model.tcl]
 
-set failures 0
-proc expect {name condition} {
-    global failures
-    if {![catch {uplevel 1 [list expr $condition]} result] && $result} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] expect.tcl]
 
 proc fails {script} {
     return [catch {uplevel 1 $script}]

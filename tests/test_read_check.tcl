@@ -101,16 +101,7 @@ proc cycle_pj {current} {
     return [expr {$current * 10e-9 * 1.8 * 1e12}]
 }
 
-set failures 0
-proc expect {name condition} {
-    global failures
-    if {![catch {uplevel 1 [list expr $condition]} result] && $result} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] expect.tcl]
 
 proc near {value target tolerance} {
     return [expr {abs($value - $target) <= $tolerance}]
