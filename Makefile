@@ -116,13 +116,13 @@ read: all
 	        echo; echo "Every row of the read bench is met at tt."; \
 	    fi
 
-# The slice's configuration runs beside the macro's on two more cores, since
-# its jobs are small; the macro's log is printed last, so its verdict is the
-# last line.
+# The slice's configuration runs beside the macro's on one more core, since
+# its jobs are small and the macro's seven fill the other cores; the macro's
+# log is printed last, so its verdict is the last line.
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
 	mkdir -p build; \
-	signoff run -j 2 signoff/slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
+	signoff run -j 1 signoff/slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
 	signoff run -j $(JOBS) signoff/sacrbl.toml > build/signoff_sacrbl.log 2>&1; macro_status=$$?; \
 	wait $$slice; slice_status=$$?; \
 	cat build/signoff_slice.log; echo; cat build/signoff_sacrbl.log; \
