@@ -23,7 +23,8 @@ bench window on commit 1f53a7f).
 
 The aim of 1.0 ns is not met. The access row of the window (5.0 ns) is met
 with 1.0 ns to spare at ss_cold, so the latch was kept, and the aim stays
-in signoff/pending with this figure.
+in signoff/pending with this figure. Sections 2 to 4 give the three forms
+tried, of which the last meets the aim on the schematic.
 
 ## 2 Wide tail enabled by the X nodes
 
@@ -92,10 +93,52 @@ through SAE. The tail was moved 0.17 um up under the VSS rail and its gate
 contacts onto short poly stubs under the SAE vias, which made the slice DRC
 clean and matched.
 
-## 4 Next
+## 4 Double tail with a second stage enabled by the X nodes
 
-A second stage enabled by the X nodes rather than by SAEB alone would remove
-the 80 fJ, and a longer first-stage tail (L=0.75 um) lowers the second
-stage's sensitivities by 10 to 25% on the schematic at the cost of a slower
-first stage. Either form must keep the side latch closed until both outputs
-have reset (note on side-line settling).
+A third form was built on the schematic only. The first stage keeps the
+input pair (W=4, L=0.75 um) with a 0.5 by 0.35 um tail on SAE and 0.42 um
+resets on XL and XR. The second stage has no tail on SAE: each side is fed
+from VDD through its own low-threshold PMOS (1.2 by 0.35 um) gated by that
+side's X node, in series with that side's cross-coupled PMOS (2 um), so it
+draws nothing until its X node has fallen by a threshold. XML and XMR
+(0.5 um) hold DL and DR low in reset, and the steering and Q driver of the
+double tail above are kept, resized.
+
+The table sets it against the StrongARM on the same benches (sense block
+bench, SAE from the project's SAE driver into 15 more sense amplifiers and
+40.2 fF, as the macro's SAE line; offset bench on the schematic slice). All
+figures are on the schematic, from signoff sim runs of 25 December 2026 on a
+working copy, and the StrongARM's from the same benches on commit 91c400a.
+
+| Figure | X-enabled double tail | StrongARM |
+|---|---|---|
+| SAE to Q at ss_cold, 75 mV, Q rising (ns) | 0.842 | 1.168 |
+| SAE to Q at ss_cold, 20 mV, Q rising (ns) | 0.902 | 1.244 |
+| SAE to Q at tt, 20 mV, Q rising (ns) | 0.613 | 0.880 |
+| SAE to Q at ff_hot, 20 mV, Q rising (ns) | 0.481 | 0.705 |
+| Largest cycle energy of one sense amplifier at tt (fJ) | 294.1 | 301.9 |
+| Offset sigma, 50 samples at tt (mV) | 6.16 | not run on the schematic |
+| Systematic offset at tt (mV) | 0.05 | |
+| Errors of the sense bench, three corners | 0 | 0 |
+
+It meets both aims on the sense block bench, with 0.34 mV of offset margin,
+and no cycle takes more energy than the StrongARM's. That bench gives the
+StrongARM 1.17 ns at ss_cold where the window gives 1.97 ns, since it times
+single decisions at the sense amplifier while the window takes the latest Q
+of every read of its sequence from SAE at the control block, so the window
+must be run on a drawn form before the aim can be called met. Before XL or XR has fallen,
+its second-stage tail draws 0.03 to 0.05 fJ a cycle, against 55 to 69 fJ in
+the double tail of section 3. Q held its rail through every precharge, and
+three right reads after a side change were steered right. A standard-Vt
+tail of 2.2 um was also faster (0.863 ns at ss_cold) but gave 6.32 mV.
+
+The low-threshold PMOS has nearly twice the threshold mismatch of the
+standard one, and the tail devices reach the input at 0.25 times, the cross
+PMOS at 0.15 times. The drawn offset of the double tail of section 3 rose
+from 5.31 to 6.80 mV, so the 0.34 mV of margin may not survive the drawing.
+It was not drawn, extracted or run on the read, window, march and model
+benches, and it is not in the product. A drawing must keep the input pair
+common-centroid, both tail devices in one low-threshold implant symmetric
+about the centre line, and equal capacitance on XL and XR, TL and TR, and DL
+and DR, and must keep the side latch closed until both outputs have reset
+(note on side-line settling).
