@@ -213,6 +213,68 @@ times in that run:
      - 4.7 min
      - after the spec check
 
+The window top and the side latch were then added, and the CI run on a
+clean clone after the last stop did not end within its 120 minutes. The
+benches had not grown: a 150 ns part of the march at tt took the same time
+on commits 0d43274 and 9cfd49c (450 and 447 s, run side by side in ngspice
+directly), yet the whole march at tt took 79 minutes on eight busy cores
+(signoff sim on 25 December 2026) against 46 to 57 minutes on 24 December,
+and a first CI run of 25 December, with six runs at a time and two small
+simulations beside it, stopped three of its five reads at their 24-minute
+limit and was then ended. Every bench timed that day took about 1.6 times
+as long as on 24 December. Three changes followed. The offset search caps
+its step at 20 ps in place of ngspice's default 5 ps (same offsets in the
+samples compared, 4.61 mV sigma over 50 samples at tt against 4.60 mV),
+which about halves each search. The read and march benches allow 36 and 110
+minutes. make counts 3.1 GB a run, so an idle 24 GB machine runs seven
+simulations, where 3.2 GB gave six whenever less than 22.4 GB was free. The
+reads come first in signoff's order, so five reads and two marches start
+together and the other three marches follow the reads. The CI run of
+.ci/run on a clean clone of commit 4586f5e with an empty HOME was then stopped
+after 108 minutes on eight cores, before its last benches and its
+faults, when the working time ran out. Its reads took 20 to 21 minutes and
+its marches 82 to 96 minutes, so that run would have ended after about
+125 minutes. After it, the offset search
+repeats itself on the same sample only at 1.8 V, where offset_repeat is
+judged, the march runs with device bypass, which took 12% off a 150 ns part
+of it at tt, and the slice's configuration runs beside the macro's on one
+core rather than two, so that the eight cores carry eight simulations. These
+three changes have not yet been through a whole CI run. Single
+bench times in the stopped run, from the first to the last file of each run
+folder:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Run
+     - Time
+     - Notes
+   * - read, 35 cycles
+     - 20 to 21 min
+     - 3.3 GB each, all five at once from the start
+   * - march, window top
+     - 87 and 96 min (tt, ss_cold), about 82 min (ff_hot, sf_hot)
+     - 2.2 GB; tt and ss_cold ran beside the reads, the others after them; fs_cold had run 86 min when the run was stopped
+   * - offset, one sample
+     - 0.3 to 0.7 min
+     - 0.15 GB, 50 samples at tt
+   * - slice_read, one sample
+     - 1.7 to 2.8 min
+     - 50 samples at ss_cold, two at a time beside the marches
+   * - model bench, one corner
+     - 8.5 to 9.7 min
+     - characterisation, transistor read and eight offset copies
+   * - flow
+     - 4.5 min
+     -
+   * - slice configuration, all checks
+     - about 22 min
+     - two cores, SIGNOFF PASS
+   * - window, 1.4 V read, leakage
+     - not ended
+     - started 95 to 105 min into the run
+
 3 Cases from the second review
 ==============================
 
@@ -393,3 +455,122 @@ the same chain. It moves the model's T_SAE ahead of the wordline's fall
 it to zero or more, and it also makes model_march fail (model bench on a
 patched copy, ff_hot, 24 December 2026).
 
+
+5 Findings on the drawn slice, the model and the whole macro
+=============================================================
+
+The landed design of commit c40c21a and the plan for the macro's margin and
+energy were reviewed against the full macro's reads, the energy split and
+the model's timing. The table keeps each finding with its fix and the run
+that covers it. Figures come from the CI run of commit 4586f5e recorded in
+section 2, which was stopped before its end, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - SIDE_S came from a 31st input latch sized for about 30 fF and drove
+       192 fF in the macro. A right read after a left read was steered as a
+       left read until SIDE_S rose, so Q of the bits reading 1 fell and
+       rose again inside the sense window, uncounted, and set the 4.997 ns
+       access at ss_cold.
+     - serious
+     - The read check counts a Q that moves away from its value or twice in
+       a read. The side latch moved into the control block, open only while
+       SAE and four stages after it are low, with a 4.0 / 2.0 um output
+       stage, so a side change settles in the low clock phase and holds
+       through the decision (notes on the macro's read access and on the
+       side line settling).
+     - window_errors, window_access and window_side_margin at ss_cold
+       (errors 0, access 3.991 ns, side margin 1.48 ns, signoff sim of the window on commit 1f53a7f, whose circuit is the present one); the read check's tests of a wrong-then-right Q and a
+       late side line; the whole macro at ss_cold (errors 0, access 3.96 ns,
+       side margin 1.49 ns, make macro-read of commit 91c400a), its other
+       corners in signoff/pending.
+   * - 24
+     - The StrongARM's narrow tail and four-device stack are slow at 1.62 V,
+       -40 C, so SAE to Q is about 2 ns at ss_cold in the macro.
+     - serious
+     - Not fixed. A wide tail enabled by the X nodes gave no speed, and a
+       double-tail latch, drawn and extracted, missed both aims (offset
+       sigma 6.80 mV against 6.5, SAE to Q 1.19 to 1.36 ns against 1.0) and
+       took 1.05 pJ more a read (note on the sense amplifier decision
+       time). The StrongARM was kept and the aim stays in signoff/pending.
+     - SAE to Q printed by the window (1.971 ns at ss_cold, same run; 1.96 ns in the whole macro) and the macro record;
+       offset_sigma and slice_offset_sigma.
+   * - 25
+     - The 16 by 16 bench's control lines lack the load of the 8 absent
+       pairs, so its SAE fires 0.4 ns before the macro's.
+     - serious
+     - The bench stays the specification's. The window top places all 16
+       pairs on the macro's control lines and is judged in CI at ss_cold,
+       and the control drivers were sized to the macro's loads (note on the
+       control lines of the macro).
+     - the window rows.
+   * - 26
+     - The three energy attempts left the sense amplifiers, RVSS switches
+       and the control lines into them untouched.
+     - serious
+     - A table of every switched node of the worst cycle at tt
+       (doc/read_energy_table.md, generated by `make energy-table`), and
+       attempts 4 and 5 in the cells that it shows carry the excess (note
+       on read energy, sections 8 to 11).
+     - read_energy at tt (8.18 pJ; the best attempt 7.91 pJ, not in the product), the note on read energy.
+   * - 27
+     - The model's timing is the one-pair top's, about 2 ns optimistic at
+       ss_cold for the macro.
+     - serious
+     - A second parameter set, measured on the one-pair top with its control
+       lines loaded as the macro's, is recorded beside the whole macro's
+       access (doc/macro_read.md) and in the datasheet.
+     - `make macro-model` and the macro record, outside CI.
+   * - 28
+     - A 200 mV read-1 swing would leave no read-1 margin at ff_hot.
+     - serious
+     - The read-1 swing was not lowered. The energy table puts the saving
+       from swing alone at about 0.015 pJ in the worst cycle.
+     - dv_read1 at every corner (269 mV at ff_hot) and the crossings.
+   * - 29
+     - The plan's energy targets lay under measured floors.
+     - serious
+     - The floor is taken bottom-up from the node table. It lies above
+       4.0 pJ for a circuit that meets every other row (note on read
+       energy, section 8.5), so read_energy stays in signoff/pending with
+       its best figure.
+     - read_energy and the note on read energy.
+   * - 30
+     - A staged tail loses the offset, and a plain double tail breaks the
+       steering.
+     - serious
+     - The double tail tried had its steering and Q driver redone for
+       outputs that reset low, and its offset was measured before any pair
+       shrank. It was not taken into the product (finding 24).
+     - offset rows and the read bench's Q-edge errors.
+   * - 31
+     - A model timed to the macro would miss its binding row against the
+       one-pair read.
+     - serious
+     - The binding comparison stays on the one-pair top at every corner,
+       and the macro set is only placed beside the macro's reads.
+     - model_access and the macro record.
+   * - 32
+     - The full macro holds 8 to 11 GB and cannot run in CI.
+     - serious
+     - The window top runs in CI at ss_cold (about 8 minutes and 3.6 GB alone at ss_cold; the stopped CI run had not reached it), and the full macro
+       runs by `make macro-read` at five corners and sf, 1.62 V, -40 C,
+       every run kept in doc/macro_read_runs.tsv (on the present design only
+       ss_cold has run, signoff/pending). Its deck starts from bench
+       switches in place of 1,040 .ic nodes (note on the start of the whole
+       macro run).
+     - CI run time and memory in section 2, the macro record.
+
+Of the three moderate findings, the RVSS share at a side change was not
+built, because the energy table gives it about 0.35 pJ of the worst cycle
+against a floor above 4.0 pJ. The side line's worst case was taken at sf,
+1.62 V, -40 C as a corner of the macro configuration. The wide tail tried
+was gated with SAE itself.

@@ -23,7 +23,11 @@ simulated from their extracted layout (capacitance only) inside the 16 by 16
 bench top, with the other blocks as schematics. signoff's tables call such a
 mix "on the schematic". The plots, except the layout, are drawn by
 scripts/plot_datasheet.py from the CI run of `make test` on a clean clone of
-commit 0d43274 (extracted slice).
+commit 0d43274 (extracted slice), and show the circuit before the side latch
+and the control drivers of the macro. Other figures name their runs. The CI
+run of `make test` on a clean clone of commit 4586f5e was stopped after
+108 minutes, before its last benches had run, and wrote no figures file
+for the plots (design review, section 2).
 
 ## 1 Ports
 
@@ -84,15 +88,15 @@ this kit the section sf pairs fast NMOS with slow PMOS, and fs the reverse.
 
 The read access, from the rising edge of CLK to Q crossing half the supply,
 is given in the table below (read bench, extracted slice, CI run of
-`make test` on a clean clone of commit 0d43274). The limit is 5.0 ns.
+`make test` on a clean clone of commit 4586f5e). The limit is 5.0 ns.
 
 | Corner  | Access (ns) |
 |---------|-------------|
-| tt      | 2.33 |
-| ss_cold | 3.59 |
-| ff_hot  | 1.83 |
-| fs_cold | 2.91 |
-| sf_hot  | 2.88 |
+| tt      | 2.23 |
+| ss_cold | 3.41 |
+| ff_hot  | 1.75 |
+| fs_cold | 2.76 |
+| sf_hot  | 2.70 |
 
 The clock and input times below are those that the read bench applies and
 passes with at all five corners. They are tested values, not searched
@@ -131,17 +135,17 @@ The margin of a read is the difference between the read bitline and the
 reference bitline when SAE rises, the least over every bit and read of the
 bench. The specification asks for at least 60 mV. The five corners are given
 in the table below (read bench, extracted slice, CI run of `make test` on a
-clean clone of commit 0d43274), where dv_read0 is the bitline above the
+clean clone of commit 4586f5e), where dv_read0 is the bitline above the
 reference in a read of 0 and dv_read1 the reference above the bitline in a
 read of 1.
 
 | Corner  | dv_read0 (mV) | dv_read1 (mV) | Read errors |
 |---------|---------------|---------------|-------------|
-| tt      | 152 | 442 | 0 |
-| ss_cold | 77  | 419 | 0 |
-| ff_hot  | 172 | 236 | 0 |
-| fs_cold | 119 | 330 | 0 |
-| sf_hot  | 125 | 331 | 0 |
+| tt      | 153 | 404 | 0 |
+| ss_cold | 76 | 393 | 0 |
+| ff_hot  | 172 | 269 | 0 |
+| fs_cold | 124 | 286 | 0 |
+| sf_hot  | 122 | 384 | 0 |
 
 ![Read margins](figures/margins.png)
 
@@ -163,9 +167,9 @@ wordline loads against the transistors.
 | ss_cold_light_wire | ss, 1.62 V, -40 C, R and C high, wire_scale 0.85 | 136.7 | 419.4 | 3.6 |
 
 Every crossing read without error at its own supply. At 1.4 V, a stretch
-condition, the read bench gave 0 errors at tt, with dv_read0 66.5 mV,
-dv_read1 176 mV and access 4.25 ns (CI run of `make test` on a clean clone
-of commit 0d43274).
+condition, the read bench gave 0 errors at tt, with dv_read0 68.6 mV,
+dv_read1 202.8 mV and access 4.05 ns (signoff sim at tt on commit
+1908905, whose circuit is the present one).
 Among the crossings, ff at 1.62 V and 85 C gives 2 errors at 1.4 V and
 ff_hot_heavy_wire gives 11, because the shortest read wordline is too short
 for the cell current at 1.4 V there.
@@ -178,11 +182,11 @@ below. The specification limits the sigma to 8 mV untrimmed.
 
 | Figure | Value | Run |
 |--------|-------|-----|
-| Offset sigma, 50 mismatch samples, tt | 4.60 mV | offset bench, extracted slice, CI run of `make test` on a clean clone of commit 0d43274 |
-| Offset sigma, 50 mismatch samples, tt | 4.76 mV | signoff run of signoff/slice.toml, extracted |
-| Systematic offset, no mismatch, tt | -0.14 mV (project limit plus and minus 2 mV) | offset bench, extracted, signoff sim at tt |
+| Offset sigma, 50 mismatch samples, tt | 4.61 mV | offset bench, extracted slice, CI run of `make test` on a clean clone of commit 4586f5e |
+| Offset sigma, 50 mismatch samples, tt | 4.61 mV | signoff run of signoff/slice.toml in the same CI run, extracted, SIGNOFF PASS |
+| Systematic offset, no mismatch, tt | -0.14 mV (project limit plus and minus 2 mV) | offset bench, extracted, signoff sim at tt on the present commit |
 | Systematic offset at the crossings | -0.24 to -0.05 mV | `make crossings`, seven of eight crossings |
-| Read errors over 50 mismatch samples, ss_cold | 0 in every sample | slice read bench, CI run |
+| Read errors over 50 mismatch samples, ss_cold | 0 in every sample | slice read bench, same CI run |
 
 At ss, 1.62 V, -40 C with the wire loads 15% lighter the offset search ends
 undecided at its last step, so that crossing gives no systematic offset.
@@ -198,21 +202,24 @@ write, from one rising edge to the next, in the read bench. That bench reads
 8 bits, so its figure is an 8-bit read. The specification asks for at most
 4.0 pJ at tt, which is not met. The values are given in the table below
 (read bench, extracted slice, CI run of `make test` on a clean clone of
-commit 0d43274).
+commit 4586f5e).
 
 | Corner  | Read energy (pJ) |
 |---------|------------------|
-| tt      | 8.11 |
-| ss_cold | 7.37 |
-| ff_hot  | 10.67 |
-| fs_cold | 6.84 |
-| sf_hot  | 6.90 |
+| tt      | 8.18 |
+| ss_cold | 7.33 |
+| ff_hot  | 10.55 |
+| fs_cold | 6.47 |
+| sf_hot  | 6.56 |
 
 Each block group of the bench top is fed through its own 0.1 ohm meter, and
 the bench splits the cycle's energy by group from the drops across them. The
 figure below shows the split at tt. The sense amplifiers, the control block
 and the RVSS switches take the largest shares, and together they take more
-than 4 pJ.
+than 4 pJ. The note on read energy records five attempts and a table of
+every switched node of the worst cycle, which puts the floor of this
+architecture at about 6.7 pJ. The best attempt, 7.91 pJ at tt, is not in the
+product.
 
 ![Energy split](figures/energy_split.png)
 
@@ -220,7 +227,7 @@ than 4 pJ.
 
 The standby current is that of the 16 by 16 bench top left idle after four
 writes, with the clock stopped low. It is a stretch row with a limit
-of 150 nA, which is not met. The whole figure is 6166 nA at ff_hot in the CI run of `make test` on a clean clone of commit 0d43274 (extracted slice). Its split by block group is
+of 150 nA, which is not met. The whole figure is 6166 nA at ff_hot in the CI run of `make test` on a clean clone of commit 0d43274 (extracted slice), before the control drivers were sized to the macro's lines; it was not run again. Its split by block group is
 given in the table below, from a single run of the leakage bench at ff_hot
 on 24 December 2026 on the circuit before the last change to the shortest
 read wordline.
@@ -264,34 +271,63 @@ amplifier.
 
 ![Drawn slice](figures/slice_layout.png)
 
-## 10 Macro read at ss_cold
+## 10 Macro reads
 
-The whole macro netlist, 16 column pairs of 32 rows with the extracted slice
-in every pair, was read at ss_cold by `make macro-read` (signoff sim of
-benches/macro/macro.toml) on 24 December 2026, from commit 731c8de, as
-recorded in sacrbl 32 by 32 macro read at ss_cold. The sequence writes and
-reads both words of rows 0, 1, 9, 17, 30 and 31, reads 0 beside a column of
-1s, changes the side on late inputs into such a read, and changes RA[5] and
-WA[5] 1.0 ns before the edge in both directions. The results are given in
-the table below, beside those of the 16 by 16 read bench at the same corner
-(CI run of `make test` on a clean clone of commit 0d43274).
+The 32 by 32 macro's control lines, side line and wordlines carry up to
+twice the load of the 16 by 16 bench's, so its timing is judged on its own
+tops. The window top places all 16 column pairs with the macro's control
+lines, both decoders, the control block and the SAE delay, with cells on
+rows 0 to 3 and the other rows lumped, and runs in CI at ss_cold. Its
+sequence changes the side late into reads of 0 beside cells storing 1 and
+reads the right column right after the left one. The whole macro netlist,
+16 pairs of 32 rows with the extracted slice in every pair, is read by
+`make macro-read` outside CI, and every run is kept in doc/macro_read.md. Its
+sequence writes and reads both words of rows 0, 1, 9, 17, 30 and 31, and
+changes RA[5] and WA[5] 1.0 ns before the edge in both directions. The
+results at ss_cold are given in the table below: the window from signoff sim
+of bench window on commit 1f53a7f, whose circuit is the present one, the
+whole macro from `make macro-read` of commit 91c400a, and the read bench from
+the CI run of commit 4586f5e.
 
-| Figure | Macro, 16 bits | 16 by 16 read bench, 8 bits |
-|--------|----------------|-----------------------------|
-| Read errors | 0 | 0 |
-| Read access (ns) | 4.997 | 3.59 |
-| dv_read0 (mV) | 85.6 | 77.1 |
-| dv_read1 (mV) | 441.5 | 418.6 |
-| Energy of the worst read cycle (pJ) | 12.05 | 7.37 |
+| Figure | Whole macro, 16 bits | Window, 16 bits | 16 by 16 read bench, 8 bits |
+|--------|----------------------|-----------------|-----------------------------|
+| Read errors | 0 | 0 | 0 |
+| Read access (ns) | 3.96 | 3.991 | 3.41 |
+| SAE to Q (ns) | 1.96 | 1.971 | |
+| Side line settled before SAE (ns) | 1.49 | 1.48 | |
+| dv_read0 (mV) | 86.0 | 82.0 | 76 |
+| dv_read1 (mV) | 410 | 408.5 | 393 |
+| Energy of the worst read cycle (pJ) | 12.42 | | 7.33 |
 
-The whole macro reads at ss_cold within 3 ps of the 5.0 ns limit, 1.4 ns
-slower than the 16 by 16 bench on which the read access row is judged. SAE
-comes 2.3 ns after CLK, because the control lines span 16 pairs, and a read
-of the right column right after a read of the left one takes a further
-0.9 ns from SAE to Q. The cause of that second part is not yet known (note
-on the macro's read access). The run took 32 minutes on one core and held
-8.2 GB. It covers one corner without mismatch, and the slice is extracted
-with capacitance only.
+The whole macro reads at ss_cold in 3.96 ns, within the 5.0 ns limit and the
+4.0 ns target for the macro. SAE comes about 2.0 ns after CLK, since the
+control lines span 16 pairs, and the decision takes 1.96 ns from SAE to Q
+against an aim of 1.0 ns (note on the sense amplifier decision time). The
+side line is held by a latch in the control block that is open only while
+SAE and four stages after it are low, so a side change settles 1.49 ns
+before SAE and never moves while a decision is held (note on the side line
+settling after SAE in the macro). The run took 30 minutes on one core and
+held 8.2 GB. It covers one corner without mismatch, and the slice is
+extracted with capacitance only. The other corners and sf, 1.62 V, -40 C
+were not run on the present design (signoff/pending).
+
+The model's parameters measured on the one-pair top with the macro's
+control-line loads (make macro-model, section 3 of doc/macro_read.md) give
+the model's timing for a simulation of the macro. They are given in the
+table below. At ss_cold the model's read of the macro sequence takes
+3.21 ns, 19% under the whole macro's 3.96 ns. The one-pair top with the
+macro's loads fires SAE at 1.70 ns, about 0.3 ns before the window's 1.98 to
+2.04 ns, which accounts for part of that gap. The binding comparison of the model stays on the plain one-pair
+top (section 11).
+
+| Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | sf, 1.62 V, -40 C |
+|-----------|----|---------|--------|---------|--------|-------------------|
+| I_CELL (uA) | 74.3 | 44.2 | 95.2 | 46.7 | 61.9 | 71.0 |
+| DV_REF (mV) | 190 | 160 | 225 | 160 | 180 | 167 |
+| T_WL (ns) | 0.62 | 0.93 | 0.54 | 0.73 | 0.77 | 0.83 |
+| T_SAE (ns) | 1.09 | 1.70 | 0.85 | 1.33 | 1.31 | 1.45 |
+| T_Q_RISE (ns) | 0.91 | 1.40 | 0.69 | 1.15 | 1.11 | 1.14 |
+| Model access, macro sequence (ns) | 2.11 | 3.21 | 1.68 | 2.60 | 2.56 | 2.71 |
 
 ## 11 Behavioural model and self-test logic
 
@@ -305,17 +341,17 @@ an output delay. The model bench measures every parameter on transistors at
 the corner it runs at (extracted slice) and compares the model with a short
 transistor read of the same cycles. Its figures are given in the table
 below (model bench, CI run of `make test` on a clean clone of commit
-0d43274).
+4586f5e).
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |--------|----|---------|--------|---------|--------|
-| I_CELL (uA) | 73.1 | 42.9 | 93.3 | 45.5 | 61.2 |
+| I_CELL (uA) | 72.6 | 42.7 | 92.9 | 45.1 | 60.9 |
 | C_RBL (fF) | 33.4 | 34.1 | 32.8 | 34.4 | 33.0 |
-| DV_REF (mV) | 195 | 162 | 230 | 162 | 188 |
-| T_SAE (ns) | 0.90 | 1.40 | 0.70 | 1.10 | 1.08 |
+| DV_REF (mV) | 194 | 162 | 230 | 162 | 188 |
+| T_SAE (ns) | 0.87 | 1.34 | 0.67 | 1.06 | 1.04 |
 | SIGMA_OS, 8 samples (mV) | 4.7 | 3.6 | 6.3 | 3.6 | 5.0 |
-| Access error against transistors (%) | 3.3 | 3.5 | 2.0 | 3.6 | 4.5 |
-| dv error against transistors (%) | 5.3 | 7.5 | 4.6 | 4.4 | 4.5 |
+| Access error against transistors (%) | 4.2 | 3.6 | 1.7 | 6.4 | 4.8 |
+| dv error against transistors (%) | 11.1 | 4.5 | 11.8 | 3.4 | 4.2 |
 | March C- errors on the model, 64 words | 0 | 0 | 0 | 0 | 0 |
 
 The specification holds the model's access within 15% of the transistors'
