@@ -133,7 +133,7 @@ test: generated-check unit-tests signoff
 # Corner crossings outside CI: the read bench and the offset bench at the
 # supply and temperature crossings and with the wire scaled against the
 # transistors. The record in doc/crossings.md is written from the run.
-CROSSINGS := ff_1v62_hot,ss_1v98_cold,fs_1v62_hot,sf_1v62_cold,tt_1v62,tt_1v98,ff_hot_heavy_wire,ss_cold_light_wire
+CROSSINGS := ff_1v62_hot,ff_1v62_cold,ss_1v98_cold,fs_1v62_hot,sf_1v62_cold,tt_1v62,tt_1v98,ff_hot_heavy_wire,ss_cold_light_wire
 
 crossings: all
 	@signoff sim benches/crossings/crossings.toml read offset --corner $(CROSSINGS) --samples 0 \
