@@ -346,9 +346,10 @@ slice extracted (parasitics "c"), run on 24 December 2026.
        bitline ran to about 0 V and was restored over the whole supply.
      - serious
      - A read-stack replica started by PRE_B_FAR ends the wordline enable
-       (WLOFF), no earlier than three loaded stages, and SAE follows a chain
-       that stands for the decoder's stages, so the wordline is low at the
-       array when SAE rises.
+       (WLOFF), no earlier than a copy of the decoder's path to a wordline
+       has risen half way (finding 33), and SAE follows a chain that stands
+       for the decoder's stages, so the wordline is low at the array when
+       SAE rises.
      - read bench at every corner (dv_read1, energy split), note on the read
        wordline pulse. Extracted: dv_read1 442 mV at tt, 236 mV at ff_hot, 342 mV at
        fs_cold (CI run of commit 9ea9dd7).
@@ -568,6 +569,13 @@ section 2, which was stopped before its end, unless another run is named.
        switches in place of 1,040 .ic nodes (note on the start of the whole
        macro run).
      - CI run time and memory in section 2, the macro record.
+   * - 33
+     - At ff, 1.62 V, -40 C the wordline end came before the hvt decoder
+       had raised the wordline: 15 errors.
+     - serious
+     - A copy of the decoder's path holds WLOFF (note on the read wordline
+       cut short).
+     - crossings ff_1v62_cold and ff_1v62_hot.
 
 Of the three moderate findings, the RVSS share at a side change was not
 built, because the energy table gives it about 0.35 pJ of the worst cycle

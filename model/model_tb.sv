@@ -7,14 +7,14 @@
 module model_tb;
 
     parameter real VDD          = 1.80;
-    parameter real I_CELL_UA    = 73.1;
+    parameter real I_CELL_UA    = 76.7;
     parameter real C_RBL_FF     = 33.4;
-    parameter real DV_ZERO_MV   = 34.3;
-    parameter real DV_REF_MV    = 194.7;
-    parameter real K_COUPLE     = 0.097;
-    parameter real T_WL_NS      = 0.528;
-    parameter real T_WLOFF_NS   = 0.809;
-    parameter real T_SAE_NS     = 0.905;
+    parameter real DV_ZERO_MV   = 34.7;
+    parameter real DV_REF_MV    = 192.1;
+    parameter real K_COUPLE     = 0.092;
+    parameter real T_WL_NS      = 0.500;
+    parameter real T_WLOFF_NS   = 0.828;
+    parameter real T_SAE_NS     = 0.923;
     parameter real TAU_NS       = 0.070;
     parameter real T_Q_RISE_NS  = 0.908;
     parameter real T_Q_FALL_NS  = 0.844;

@@ -254,7 +254,7 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
     append text "\n* control and SAE timing\n"
     append text [wrap [list XCTL CLK RE_Q WE_Q RA0_Q SAE WLOFF DONE PRE_B PRE_B START C_SHARE \
         RWL_EN WWL_EN WEN LFT_EN RGT_EN REF_EN_L REF_EN_R SIDE_S VDD_CTL VSS control]]
-    append text "\nXSAE PRE_B START RE_Q WLOFF DONE SAE VDD_CTL VSS sae_delay\n"
+    append text "\nXSAE PRE_B START RE_Q WLOFF DONE SAE WLR VDD_CTL VSS sae_delay\n"
 
     append text "\n* decoders\n"
     append text [wrap [concat XRDEC RA1_Q RA2_Q RA3_Q RA4_Q RA5_Q RWL_EN [ports RWL 32] VDD_DEC VSS row_decoder]]
@@ -306,6 +306,13 @@ proc top_netlist {name description pairs pair_cell rows extra_columns {loaded_ro
             append text "XGW$row VDD_ARRAY WWL$row VDD_ARRAY VSS sky130_fd_pr__nfet_01v8 W=$w_write L=0.15 ad=0 as=0 pd=0 ps=0\n"
         }
     }
+
+    # The replica wordline's driver in the SAE delay is half size and carries
+    # a quarter of a wordline, so that it leads the array's wordlines.
+    set replica_columns 8
+    append text "\n* replica wordline, a quarter of a wordline of 32 columns\n"
+    append text [wire_cap CWWLR WLR VSS [expr {$replica_columns * $rwl_wire_ff}]]
+    append text "XGWLR VSS WLR VSS VSS sky130_fd_pr__nfet_01v8 W=[fmt [expr {0.42 * $replica_columns}]] L=0.15 ad=0 as=0 pd=0 ps=0\n"
 
     set latches [expr {[llength $pins] + $absent_pairs}]
     append text "\n* latch clock wire past $latches latches\n"

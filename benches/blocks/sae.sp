@@ -19,7 +19,10 @@ Xbe   ENS  0 0 VBB VBB EN sky130_fd_sc_hd__buf_2
 
 * device under test
 * RUN, PRE_B in the macro, is the clock here too.
-Xdut  IN IN EN WLOFF DONE SAE VDD 0 sae_delay
+Xdut  IN IN EN WLOFF DONE SAE WLR VDD 0 sae_delay
+* replica wordline load, a quarter of a macro wordline
+Cwlr  WLR  0 10.88f
+Xgwlr 0 WLR 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0 as=0 pd=0 ps=0
 Csae  SAE  0 100f
 Cdone DONE 0 20f
 Cwoff WLOFF 0 5f

@@ -25,7 +25,10 @@ Vbench VB     0 {vdd}
 * fixed inputs.
 Vclk   CLK_IN 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 XBCLK  CLK_IN 0 0 VB VB CLK sky130_fd_sc_hd__buf_2
-XSAE   CLK CLK VDD WLOFF DONE SAE VDD 0 sae_delay
+XSAE   CLK CLK VDD WLOFF DONE SAE WLR VDD 0 sae_delay
+* replica wordline load, a quarter of a macro wordline
+CWLR   WLR 0 {10.88f*wire_scale}
+XGWLR  0 WLR 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0 as=0 pd=0 ps=0
 CWSAE  SAE 0 {40.2f*wire_scale}
 Vldl   LDL 0 {vcm-0.05}
 Vldr   LDR 0 {vcm+0.05}

@@ -143,7 +143,7 @@ them.
 
 | Block | Added ports | Reason |
 |---|---|---|
-| sae_delay | RUN, START, EN, WLOFF, DONE | RUN (PRE_B from the far end of its line) starts the read-stack replica that ends the read wordline at WLOFF, EN (the latched RE) gates SAE, START drops SAE and DONE with the clock, DONE starts the write pulse |
+| sae_delay | RUN, START, EN, WLOFF, DONE, WLR | RUN (PRE_B from the far end of its line) starts the read-stack replica and the replica wordline WLR, which together end the read wordline at WLOFF, EN (the latched RE) gates SAE, START drops SAE and DONE with the clock, DONE starts the write pulse |
 | control | RE, WE, SIDE, SAE, WLOFF, DONE, PRE_B_FAR, START, RWL_EN, WWL_EN, WEN, REF_EN_L, REF_EN_R, SIDE_S | PRE_B = CLK or SAE, so the precharge waits for SAE to fall, and the share pulse and the read wordline start from PRE_B_FAR; SIDE_S is the output steering's side |
 | input_latch | CLKB, CLKD | one clock pair in the top clocks every input latch |
 | slice | VDD_SA, VDD_REF, VDD_SW, VDD_TILE | separate supplies for the drawn blocks, joined at the bench top |

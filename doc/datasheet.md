@@ -53,8 +53,9 @@ read cycle the precharge is released (PRE_B rises), a short share pulse
 (C_SHARE) sets the reference bitline, and the read wordline of the addressed
 row is pulsed. A cell that reads as 1 discharges the read bitline below the
 reference, and one that reads as 0 leaves it above. A replica of the cell's
-read stack ends the wordline, and SAE fires once the wordline is low at the
-array. The sense amplifier's decision is steered by the side into an SR
+read stack ends the wordline, but never before a copy of the decoder's path
+to a wordline has risen half way, so the wordline reaches full height at
+every corner. SAE fires once the wordline is low at the array. The sense amplifier's decision is steered by the side into an SR
 latch that drives Q. SAE falls with CLK, and the precharge starts only after
 SAE has fallen.
 

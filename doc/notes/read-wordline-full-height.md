@@ -24,3 +24,33 @@ as at ss_cold (decoder block bench), while the replica ended the enable
 0.32 ns, and the decoder passed it only in part: on the one-pair top the
 wordline peaked at 0.95 V of 1.62 V and the read-1 bitline stayed above the
 reference. At 85 C the wordline peaked at 1.23 V.
+
+Fix: the SAE delay carries a copy of the decoder's path from its enable to
+a wordline, started by RUN with its address inputs held selected, and MINB
+is now that replica wordline (WLR) inverted. WLOFF cannot rise before WLR is
+half way up, so the end tracks the hvt drivers at every corner, and the
+three inverter stages are gone. The predecode stage of the copy is full
+size, because the kit's hvt PMOS models differ between 2.5 and 5 um: a
+half-size copy rose 0.07 ns early at ff, 1.62 V, -40 C and on time at
+ss_cold. The row gate and wordline driver are half size on a quarter of a
+wordline, so WLR leads the array's wordlines by about 0.07 ns, which the
+seven stages from WLOFF to the wordline's fall cover. A copy on half a
+wordline ended the pulse 0.14 ns later at ss_cold than the read-stack
+replica had, and one on 11 of 32 columns 0.1 ns later. These comparisons
+come from signoff sim of a working one-pair deck that was not kept. The
+read-stack replica is kept for a weak cell current.
+
+Full height is taken as within 5% of VDD. The read bench on the mended
+circuit (signoff sim through the crossings configuration and the sign-off
+configuration, extracted slice, 26 December 2026) gives:
+
+| Corner | Read errors | dv_read0 (mV) | dv_read1 (mV) | Least wordline peak (% of VDD) |
+|---|---|---|---|---|
+| ff, 1.62 V, -40 C, R and C low | 0 | 129.0 | 455.2 | 97.3 |
+| ff, 1.62 V, 85 C | 0 | 141.4 | 464.4 | 97.7 |
+| ss_cold | 0 | 76.4 | 420.4 | 100 |
+
+The wordline peaks are the least over rows 1, 2, 3 and 9, every read. At
+ss_cold the read access stayed at 3.41 ns and the window top's went from
+3.99 to 4.01 ns (signoff sim of bench window, ss_cold). At 1.4 V the two
+fast crossings read without error (dv_read1 291 and 344 mV).

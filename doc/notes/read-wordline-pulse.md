@@ -37,3 +37,6 @@ grew, and the guard stages' MOS loads were lengthened from 0.8 um to 1.3 um
 (note on read energy, section 7). The crossing at ff, 1.62 V, 85 C sets
 their length: there the cell current falls with the supply faster than the
 guard slows, and dv_read1 was 5.8 mV with 1.0 um loads.
+
+The three guard stages were later replaced by a copy of the decoder's path
+to a wordline, described in the note on the read wordline cut short.
