@@ -26,6 +26,7 @@ within 10% of its new level before SAE, held until SAE fell.
 | 2026-12-25 13:33 UTC | 91c400a (uncommitted changes) | ss_cold | - | - | - | - | - | - | - |
 | 2026-12-25 14:06 UTC | 91c400a (uncommitted changes) | ss_cold | 0 | 3.96 | 1.962 | 1.488 | 85.98 | 410.2 | 12.42 |
 | 2026-12-25 14:37 UTC | feaccf3 | sf_1v62_cold | - | - | - | - | - | - | - |
+| 2026-12-26 06:14 UTC | 449df57 | ss_cold | 0 | 3.986 | 1.958 | 1.503 | 85.58 | 440.9 | 12.57 |
 
 ## 2 Runs
 
@@ -40,6 +41,7 @@ Each run's conditions, time and memory are listed below.
 | 2026-12-25 13:33 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 2 min 29 s | 7.3 GB | 1 | ngspice ended by the kernel when the machine ran out of memory (other simulations beside it), no figures |
 | 2026-12-25 14:06 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 30 min 20 s | 8.2 GB | 0 | the uncommitted changes were the Makefile and notes, not the circuit |
 | 2026-12-25 14:37 UTC | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 23 min 18 s | 8.2 GB | 1 | ngspice ended by the kernel when the machine ran out of memory (other simulations beside it), no figures |
+| 2026-12-26 06:14 UTC | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 24 min 16 s | 8.2 GB | 0 |  |
 
 ## 3 Model beside the macro
 
@@ -89,7 +91,7 @@ here.
 | Corner | Model access (ns) | Model errors | Model run | Macro access (ns) | Macro run | Difference (%) |
 |---|---|---|---|---|---|---|
 | tt | 2.108 | 0 | c78d991, 2026-12-25 14:14 UTC | none without errors | - | - |
-| ss_cold | 3.213 | 0 | 2f98d46, 2026-12-25 13:51 UTC | 3.96 | 91c400a (uncommitted changes), 2026-12-25 14:06 UTC | -18.9 |
+| ss_cold | 3.213 | 0 | 2f98d46, 2026-12-25 13:51 UTC | 3.986 | 449df57, 2026-12-26 06:14 UTC | -19.4 |
 | ff_hot | 1.682 | 0 | c78d991, 2026-12-25 13:57 UTC | none without errors | - | - |
 | fs_cold | 2.598 | 0 | c78d991, 2026-12-25 13:59 UTC | none without errors | - | - |
 | sf_hot | 2.562 | 0 | c78d991, 2026-12-25 14:04 UTC | none without errors | - | - |
