@@ -62,19 +62,19 @@ and the other blocks from their schematics.
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | sf_1v62_cold |
 |---|---|---|---|---|---|---|
-| I_CELL (uA) | 74.25 | 44.19 | 95.19 | 46.65 | 61.89 | 70.96 |
-| C_RBL (fF) | 33.42 | 33.65 | 32.82 | 34.37 | 33.02 | 33.05 |
-| DV_REF (mV) | 189.9 | 159.8 | 224.8 | 159.7 | 180 | 167 |
-| DV_ZERO (mV) | 32.97 | 23.22 | 47 | 23.71 | 32.26 | 26.86 |
-| K_COUPLE | 0.09445 | 0.09371 | 0.104 | 0.09781 | 0.09183 | 0.08639 |
-| T_WL (ns) | 0.6164 | 0.9291 | 0.5429 | 0.7303 | 0.7706 | 0.829 |
-| T_WLOFF (ns) | 0.912 | 1.371 | 0.7036 | 1.099 | 1.077 | 1.181 |
-| T_SAE (ns) | 1.094 | 1.697 | 0.8513 | 1.33 | 1.309 | 1.45 |
-| TAU (ns) | 0.07009 | 0.07818 | 0.0619 | 0.07136 | 0.09414 | 0.07877 |
-| T_Q_RISE (ns) | 0.9078 | 1.4 | 0.6869 | 1.145 | 1.107 | 1.144 |
-| T_Q_FALL (ns) | 0.8443 | 1.304 | 0.6297 | 1.061 | 1.026 | 1.066 |
-| Commit | c78d991 | 2f98d46 | c78d991 | c78d991 | c78d991 | c78d991 |
-| Ended | 2026-12-25 14:14 UTC | 2026-12-25 13:51 UTC | 2026-12-25 13:57 UTC | 2026-12-25 13:59 UTC | 2026-12-25 14:04 UTC | 2026-12-25 14:14 UTC |
+| I_CELL (uA) | 76.56 | 45.35 | 109.7 | 48.1 | 66.31 | 75.18 |
+| C_RBL (fF) | 33.42 | 33.61 | 32.82 | 34.37 | 33.03 | 33.05 |
+| DV_REF (mV) | 189.5 | 159.8 | 223.4 | 159.6 | 174.3 | 165.9 |
+| DV_ZERO (mV) | 33.4 | 23.57 | 49.99 | 23.94 | 31.5 | 26.99 |
+| K_COUPLE | 0.09082 | 0.09115 | 0.091 | 0.09437 | 0.08618 | 0.08321 |
+| T_WL (ns) | 0.6196 | 0.9338 | 0.545 | 0.7341 | 0.774 | 0.8324 |
+| T_WLOFF (ns) | 0.9468 | 1.406 | 0.8036 | 1.13 | 1.154 | 1.242 |
+| T_SAE (ns) | 1.127 | 1.728 | 0.9379 | 1.36 | 1.38 | 1.506 |
+| TAU (ns) | 0.07009 | 0.07818 | 0.0619 | 0.07136 | 0.09428 | 0.07881 |
+| T_Q_RISE (ns) | 0.9078 | 1.4 | 0.6869 | 1.145 | 1.106 | 1.144 |
+| T_Q_FALL (ns) | 0.8443 | 1.304 | 0.6297 | 1.061 | 1.025 | 1.066 |
+| Commit | f5682a1 | f5682a1 | f5682a1 | f5682a1 | f5682a1 | f5682a1 |
+| Ended | 2026-12-26 06:22 UTC | 2026-12-26 06:21 UTC | 2026-12-26 06:22 UTC | 2026-12-26 06:27 UTC | 2026-12-26 06:28 UTC | 2026-12-26 06:30 UTC |
 | Slice | extracted | extracted | extracted | extracted | extracted | extracted |
 
 ### 3.2 Access
@@ -90,12 +90,12 @@ here.
 
 | Corner | Model access (ns) | Model errors | Model run | Macro access (ns) | Macro run | Difference (%) |
 |---|---|---|---|---|---|---|
-| tt | 2.108 | 0 | c78d991, 2026-12-25 14:14 UTC | none without errors | - | - |
-| ss_cold | 3.213 | 0 | 2f98d46, 2026-12-25 13:51 UTC | 3.986 | 449df57, 2026-12-26 06:14 UTC | -19.4 |
-| ff_hot | 1.682 | 0 | c78d991, 2026-12-25 13:57 UTC | none without errors | - | - |
-| fs_cold | 2.598 | 0 | c78d991, 2026-12-25 13:59 UTC | none without errors | - | - |
-| sf_hot | 2.562 | 0 | c78d991, 2026-12-25 14:04 UTC | none without errors | - | - |
-| sf_1v62_cold | 2.707 | 0 | c78d991, 2026-12-25 14:14 UTC | none without errors | - | - |
+| tt | 2.141 | 0 | f5682a1, 2026-12-26 06:22 UTC | none without errors | - | - |
+| ss_cold | 3.234 | 0 | f5682a1, 2026-12-26 06:21 UTC | 3.986 | 449df57, 2026-12-26 06:14 UTC | -18.9 |
+| ff_hot | 1.717 | 0 | f5682a1, 2026-12-26 06:22 UTC | none without errors | - | - |
+| fs_cold | 2.616 | 0 | f5682a1, 2026-12-26 06:27 UTC | none without errors | - | - |
+| sf_hot | 2.632 | 0 | f5682a1, 2026-12-26 06:28 UTC | none without errors | - | - |
+| sf_1v62_cold | 2.764 | 0 | f5682a1, 2026-12-26 06:30 UTC | none without errors | - | - |
 
 ### 3.3 Model runs
 
@@ -110,6 +110,12 @@ Each model run's conditions, time and memory are listed below, newest last.
 | 2026-12-25 14:04 UTC | c78d991 | sf_hot | sf, 1.62 V, 85 C | extracted | 5 min 48 s | 2.6 GB | 0 |  |
 | 2026-12-25 14:14 UTC | c78d991 | tt | tt, 1.8 V, 27 C | extracted | 7 min 00 s | 2.6 GB | 0 |  |
 | 2026-12-25 14:14 UTC | c78d991 | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 10 min 00 s | 2.6 GB | 0 |  |
+| 2026-12-26 06:21 UTC | f5682a1 | ss_cold | ss, 1.62 V, -40 C, res high, cap high | extracted | 5 min 25 s | 2.6 GB | 0 |  |
+| 2026-12-26 06:22 UTC | f5682a1 | ff_hot | ff, 1.98 V, 85 C, res low, cap low | extracted | 5 min 52 s | 2.6 GB | 0 |  |
+| 2026-12-26 06:22 UTC | f5682a1 | tt | tt, 1.8 V, 27 C | extracted | 6 min 10 s | 2.6 GB | 0 |  |
+| 2026-12-26 06:27 UTC | f5682a1 | fs_cold | fs, 1.62 V, -40 C | extracted | 5 min 17 s | 2.6 GB | 0 |  |
+| 2026-12-26 06:28 UTC | f5682a1 | sf_hot | sf, 1.62 V, 85 C | extracted | 5 min 44 s | 2.6 GB | 0 |  |
+| 2026-12-26 06:30 UTC | f5682a1 | sf_1v62_cold | sf, 1.62 V, -40 C | extracted | 7 min 59 s | 2.6 GB | 0 |  |
 
 ## 4 Not covered
 
