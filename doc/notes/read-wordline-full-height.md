@@ -19,11 +19,12 @@ stack started by RUN, and MINB three loaded inverters after RUN. Both are
 set by NMOS devices, while the decoder's path from its enable to the
 wordline rises through two hvt PMOS drivers (the predecode driver and the
 wordline driver). At ff, 1.62 V and -40 C that path takes 0.44 ns, as long
-as at ss_cold (decoder block bench), while the replica ended the enable
-0.34 ns after RUN against 0.54 ns at ss_cold. The enable was then high for
-0.32 ns, and the decoder passed it only in part: on the one-pair top the
-wordline peaked at 0.95 V of 1.62 V and the read-1 bitline stayed above the
-reference. At 85 C the wordline peaked at 1.23 V.
+as at ss_cold, while the replica ended the enable 0.34 ns after RUN against
+0.54 ns at ss_cold (decoder and SAE delay block benches). The enable was
+then high for about 0.32 ns, and the decoder passed it only in part. In the
+read bench's written waveforms the wordlines of rows 1, 2, 3 and 9 peaked
+at 1.02 to 1.14 V of 1.62 V at -40 C and at 1.29 to 1.34 V at 85 C, and the
+read-1 bitline stayed above the reference.
 
 Fix: the SAE delay carries a copy of the decoder's path from its enable to
 a wordline, started by RUN with its address inputs held selected, and MINB
@@ -50,7 +51,8 @@ configuration, extracted slice, 26 December 2026) gives:
 | ff, 1.62 V, 85 C | 0 | 141.4 | 464.4 | 97.7 |
 | ss_cold | 0 | 76.4 | 420.4 | 100 |
 
-The wordline peaks are the least over rows 1, 2, 3 and 9, every read. At
+The wordline peaks are the least over rows 1, 2, 3 and 9 in every read,
+read from the bench's written waveforms. At
 ss_cold the read access stayed at 3.41 ns and the window top's went from
 3.99 to 4.01 ns (signoff sim of bench window, ss_cold). At 1.4 V the two
 fast crossings read without error (dv_read1 291 and 344 mV).
