@@ -3,7 +3,7 @@
 # sacrbl corner crossings
 
 The read bench and the offset bench (without mismatch) were run by `make crossings`
-on 2026-12-24 at commit e4f0f97 with uncommitted changes, with signoff sim of benches/crossings/crossings.toml.
+on 2026-12-26 at commit af77b6d, with signoff sim of benches/crossings/crossings.toml.
 The corners are defined in that configuration. The slice (sense amplifier, reference,
 RVSS switches and cell tile) was simulated from its extracted layout, and the other
 blocks from their schematics. signoff words such a mix as "on the schematic" (its
@@ -18,28 +18,28 @@ The worst value of each row over the crossings, as signoff judged it.
 
 | Row | Result |
 |---|---|
-| write_read_tt | met on the schematic: 0 (at most 0) at ff_1v62_hot; 8 values from 0 to 0 |
-| write_read | met on the schematic: 0 (at most 0) at ff_1v62_hot; 8 values from 0 to 0 |
-| read_access | met on the schematic: 3.6 ns (at most 5) at ss_cold_light_wire; 8 values from 1.84 to 3.6 |
-| dv_read0 | met on the schematic: 133.9 mV (at least 60) at fs_1v62_hot; 8 values from 133.9 to 169.2 |
-| dv_read1 | met on the schematic: 102.7 mV (at least 60) at ff_1v62_hot; 8 values from 102.7 to 574.3 |
-| read_energy | missed on the schematic: 10.77 pJ (at most 4) at ff_hot_heavy_wire; 8 values from 6.59 to 10.77, 8 outside |
-| reads_1v4 | missed on the schematic: 11 (at most 0) at ff_hot_heavy_wire vdd=1.4; 8 values from 0 to 11, 2 outside |
-| offset_systematic | not measured: 1 of 8 runs gave no value: at ss_cold_light_wire, the measure no_decision found nothing, and other figures rest on it; see build/crossings/spec/offset/ss_cold_light_wire/run.log |
+| write_read_tt | met on the schematic: 0 (at most 0) at ff_1v62_hot; 9 values from 0 to 0 |
+| write_read | met on the schematic: 0 (at most 0) at ff_1v62_hot; 9 values from 0 to 0 |
+| read_access | met on the schematic: 3.462 ns (at most 5) at ss_cold_light_wire; 9 values from 1.845 to 3.462 |
+| dv_read0 | met on the schematic: 77.58 mV (at least 60) at ss_cold_light_wire; 9 values from 77.58 to 168.4 |
+| dv_read1 | met on the schematic: 298.7 mV (at least 60) at fs_1v62_hot; 9 values from 298.7 to 649.7 |
+| read_energy | missed on the schematic: 11.08 pJ (at most 4) at ff_hot_heavy_wire; 9 values from 6.505 to 11.08, 9 outside |
+| reads_1v4 | met on the schematic: 0 (at most 0) at ff_1v62_hot vdd=1.4; 9 values from 0 to 0 |
+| offset_systematic | not measured: 1 of 9 runs gave no value: at ss_cold_light_wire, the measure no_decision found nothing, and other figures rest on it; see build/crossings/spec/offset/ss_cold_light_wire/run.log |
 
 ## 2 Values at each crossing
 
 Each row's value at each crossing. An empty cell is a run that gave no value.
 
-| Row | Unit | ff_1v62_hot | ss_1v98_cold | fs_1v62_hot | sf_1v62_cold | tt_1v62 | tt_1v98 | ff_hot_heavy_wire | ss_cold_light_wire | ff_1v62_hot vdd=1.4 | ss_1v98_cold vdd=1.4 | fs_1v62_hot vdd=1.4 | sf_1v62_cold vdd=1.4 | tt_1v62 vdd=1.4 | tt_1v98 vdd=1.4 | ff_hot_heavy_wire vdd=1.4 | ss_cold_light_wire vdd=1.4 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| write_read_tt |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |
-| write_read |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |
-| read_access | ns | 2.501 | 2.246 | 3.043 | 3.185 | 2.926 | 1.997 | 1.84 | 3.6 |  |  |  |  |  |  |  |  |
-| dv_read0 | mV | 139.7 | 166.1 | 133.9 | 133.9 | 133.9 | 169.2 | 166.2 | 136.7 |  |  |  |  |  |  |  |  |
-| dv_read1 | mV | 102.7 | 574.3 | 244.2 | 518.7 | 375.5 | 515.3 | 232.4 | 419.4 |  |  |  |  |  |  |  |  |
-| read_energy | pJ | 6.59 | 9.567 | 7.013 | 7.042 | 6.894 | 10.0 | 10.77 | 7.183 |  |  |  |  |  |  |  |  |
-| reads_1v4 |  |  |  |  |  |  |  |  |  | 2.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 11.0 | 0.0 |
+| Row | Unit | ff_1v62_hot | ff_1v62_cold | ss_1v98_cold | fs_1v62_hot | sf_1v62_cold | tt_1v62 | tt_1v98 | ff_hot_heavy_wire | ss_cold_light_wire | ff_1v62_hot vdd=1.4 | ff_1v62_cold vdd=1.4 | ss_1v98_cold vdd=1.4 | fs_1v62_hot vdd=1.4 | sf_1v62_cold vdd=1.4 | tt_1v62 vdd=1.4 | tt_1v98 vdd=1.4 | ff_hot_heavy_wire vdd=1.4 | ss_cold_light_wire vdd=1.4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| write_read_tt |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |
+| write_read |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |
+| read_access | ns | 2.497 | 2.461 | 2.121 | 2.92 | 2.931 | 2.795 | 1.944 | 1.845 | 3.462 |  |  |  |  |  |  |  |  |  |
+| dv_read0 | mV | 141.4 | 129.0 | 164.8 | 128.3 | 87.1 | 118.9 | 168.4 | 162.8 | 77.58 |  |  |  |  |  |  |  |  |  |
+| dv_read1 | mV | 464.4 | 455.2 | 513.9 | 298.7 | 649.7 | 473.4 | 538.7 | 558.9 | 482.2 |  |  |  |  |  |  |  |  |  |
+| read_energy | pJ | 6.935 | 6.505 | 10.03 | 6.93 | 6.942 | 6.658 | 10.38 | 11.08 | 7.285 |  |  |  |  |  |  |  |  |  |
+| reads_1v4 |  |  |  |  |  |  |  |  |  |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## 3 Systematic offset
 
@@ -48,8 +48,9 @@ The offset bench's offset_mv at each crossing, without mismatch, as the run prin
 | Crossing | offset_mv |
 |---|---|
 | ff_1v62_hot | -0.14463 |
+| ff_1v62_cold | -0.046777 |
 | ss_1v98_cold | -0.046777 |
-| fs_1v62_hot | -0.14463 |
+| fs_1v62_hot | -0.046777 |
 | sf_1v62_cold | -0.046777 |
 | tt_1v62 | -0.046777 |
 | tt_1v98 | -0.14463 |

@@ -56,3 +56,8 @@ read from the bench's written waveforms. At
 ss_cold the read access stayed at 3.41 ns and the window top's went from
 3.99 to 4.01 ns (signoff sim of bench window, ss_cold). At 1.4 V the two
 fast crossings read without error (dv_read1 291 and 344 mV).
+
+make crossings of commit af77b6d then read every crossing without error,
+at its own supply and at 1.4 V, and the least wordline peak over the nine
+crossings at their own supply was 97.3% of VDD (94.5% at 1.4 V, at ff,
+-40 C).
