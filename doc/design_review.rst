@@ -238,8 +238,10 @@ its marches 82 to 96 minutes, so that run would have ended after about
 repeats itself on the same sample only at 1.8 V, where offset_repeat is
 judged, the march runs with device bypass, which took 12% off a 150 ns part
 of it at tt, and the slice's configuration runs beside the macro's on one
-core rather than two, so that the eight cores carry eight simulations. These
-three changes have not yet been through a whole CI run. Single
+core rather than two, so that the eight cores carry eight simulations. The
+CI run of .ci/run on a clean clone of commit bb063f5 with an empty HOME,
+with these three changes, ended after 75 minutes on eight cores on 26
+December 2026. Single
 bench times in the stopped run, from the first to the last file of each run
 folder:
 
@@ -376,8 +378,9 @@ slice extracted (parasitics "c"), run on 24 December 2026.
      - serious
      - The replica of finding 11 times the wordline, and SAE follows the
        wordline's end.
-     - dv_read1 at every corner. Extracted: 236 (ff_hot) to 442 mV (tt), CI
-       run of commit 9ea9dd7, and 102.7 mV at ff, 1.62 V, 85 C (crossings).
+     - dv_read1 at every corner. Extracted: 345 (fs_cold) to 570 mV
+       (ff_hot), CI run of commit bb063f5, and 298.7 to 649.7 mV over the
+       nine crossings (make crossings of commit af77b6d).
    * - 15
      - Each input latch had its own clock pair, about 0.9 pJ a read.
      - serious

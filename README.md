@@ -42,53 +42,54 @@ The macro is built from the blocks below, one SPICE subcircuit each in
 The table gives the read bench's figures on the extracted slice: the sense
 amplifier, reference, RVSS switches and 2 by 4 cell tile as drawn, with
 their extracted capacitances, inside the 16 by 16 bench top. The figures
-come from the CI run of `make test` on a clean clone of commit 4586f5e
-(.ci/run with an empty HOME, 25 December 2026), which was stopped after
-108 minutes on eight cores, before its last benches and its planted
-faults had run (design review, section 2). The rows that it had not reached
-are given from the runs named beside them. The read bench changes every
-input pin but RA[5] 1.0 ns before the edge that captures it, which sets the least dv_read0 at ss_cold, fs_cold and
+come from the CI run of `make test` on a clean clone of commit bb063f5
+(.ci/run with an empty HOME, 26 December 2026, 75 minutes on eight cores).
+The read bench changes every input pin but RA[5] 1.0 ns before the edge
+that captures it, which sets the least dv_read0 at ss_cold, fs_cold and
 sf_hot (note on late side change margin).
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
 | write_read errors (read) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, ns (read) | 5.0 max | 2.23 | 3.41 | 1.75 | 2.76 | 2.70 |
-| dv_read0, mV (read) | 60 min | 153 | 76 | 172 | 124 | 122 |
-| dv_read1, mV (read) | 60 min | 404 | 393 | 269 | 286 | 384 |
-| read energy, pJ (read) | 4.0 max | 8.18 | 7.33 | 10.55 | 6.47 | 6.56 |
-| reads at 1.4 V, errors, stretch (read, signoff sim at tt on commit 1908905, the same circuit) | 0 | 0 | | | | |
-| march errors (march, window top) | 0 | 0 | 0 | 0 | not ended | 0 |
-| model access error, % (model) | 15 max | 4.2 | 3.6 | 1.7 | 6.4 | 4.8 |
+| read access, ns (read) | 5.0 max | 2.25 | 3.41 | 1.82 | 2.77 | 2.77 |
+| dv_read0, mV (read) | 60 min | 152 | 76 | 169 | 123 | 117 |
+| dv_read1, mV (read) | 60 min | 522 | 420 | 570 | 345 | 539 |
+| read energy, pJ (read) | 4.0 max | 8.37 | 7.47 | 10.88 | 6.61 | 6.76 |
+| reads at 1.4 V, errors, stretch (read) | 0 | 0 | | | | |
+| march errors (march, window top) | 0 | 0 | 0 | 0 | 0 | 0 |
+| model access error, % (model) | 15 max | 3.3 | 4.2 | 3.3 | 3.9 | 4.1 |
 | model March C- errors, 64 words (model) | 0 | 0 | 0 | 0 | 0 | 0 |
-| standby leakage, nA, stretch (leakage, CI run of commit 0d43274, before the control drivers were resized) | 150 max | | | 6166 | | |
+| standby leakage, nA, stretch (leakage) | 150 max | | | 6729 | | |
 
 The macro's own timing is judged on the window top, all 16 column pairs on
 the macro's control lines with cells on rows 0 to 3, at ss_cold. Its rows
-are given in the table below, from signoff sim of bench window on commit
-1f53a7f, whose circuit is the present one.
+are given in the table below, from the same CI run.
 
 | Row (window) | Limit | ss_cold |
 |---|---|---|
 | window_errors | 0 | 0 |
-| window_access, ns | 5.0 max | 3.991 |
-| window_side_margin, ns | 0.2 min | 1.48 |
-| window_dv_read0, mV | 60 min | 82.0 |
-| window_dv_read1, mV | 60 min | 408.5 |
-| SAE to Q, ns, printed | | 1.971 |
+| window_access, ns | 5.0 max | 4.012 |
+| window_side_margin, ns | 0.2 min | 1.47 |
+| window_dv_read0, mV | 60 min | 82.2 |
+| window_dv_read1, mV | 60 min | 446.2 |
+| SAE to Q, ns, printed | | 1.970 |
 
-The same CI run gives offset_sigma 4.61 mV at tt over 50 samples and
-mismatch_errors 0 in every sample at ss_cold, and its slice configuration gives
-SIGNOFF PASS with slice_offset_sigma 4.61 mV. The systematic offset is
--0.14 mV (signoff sim at tt on the present commit). The CI run gives the
-logic bench's 0 failures and 0 unknown outputs, and the controller's worst
-setup slack 0.46 ns and hold slack 0.20 ns with 0 route violations. Its
-planted faults were not reached before it was stopped; in the CI run of
-commit 0d43274 all four were caught.
+The same CI run gives offset_sigma 4.61 mV at tt over 50 samples,
+mismatch_errors 0 in every sample at ss_cold and a systematic offset of
+-0.14 mV, and its slice configuration gives SIGNOFF PASS with
+slice_offset_sigma 4.61 mV. It gives the logic bench's 0 failures and 0
+unknown outputs, the controller's worst setup slack 0.46 ns and hold slack
+0.20 ns with 0 route violations, and all four planted faults caught.
 
-The whole 32 by 32 macro reads at ss_cold without error in 3.96 ns, against
+The read wordline is held until a copy of the decoder's path to a wordline
+has risen, so it reaches full height at every corner crossing of 1.62 to
+1.98 V and -40 to 85 C (note on the read wordline cut short). Every crossing
+reads without error, at its own supply and at 1.4 V (make crossings of
+commit af77b6d, doc/crossings.md).
+
+The whole 32 by 32 macro reads at ss_cold without error in 3.99 ns, against
 a target of 4.0 ns, with 1.96 ns from SAE to Q against an aim of 1.0 ns
-(make macro-read of commit 91c400a, doc/macro_read.md). Its other corners
+(make macro-read of commit 449df57, doc/macro_read.md). Its other corners
 were not run on the present design (signoff/pending). The read energy misses
 its limit and stands in `signoff/pending`, with five recorded attempts and
 the node-by-node table of its worst cycle in the note on read energy. The
@@ -113,7 +114,7 @@ tests, the controller testbench, and `signoff run` on each configuration in
 |---|---|
 | `make layout` | draws the slice and its blocks with Magic into build/layout/ |
 | `make layout-plot` | the picture of the slice in doc/figures/ (KLayout through $PYTHON_EXE) |
-| `make crossings` | the read and offset benches at the crossing corners, recorded in doc/crossings.md (outside CI, 27 minutes on eight cores on 24 December 2026) |
+| `make crossings` | the read and offset benches at the crossing corners, recorded in doc/crossings.md (outside CI, 92 minutes with four runs at a time on 26 December 2026) |
 | `make blocks` | the block benches in benches/blocks/ |
 | `make logic-bench` | the logic bench of the controller around the model |
 | `make flow` | the March C- controller through the kit's stock OpenROAD flow (sky130hd, 16 bits, slow and fast corners) into build/flow/, printing its worst setup and hold slack and its route violations |

@@ -23,11 +23,8 @@ simulated from their extracted layout (capacitance only) inside the 16 by 16
 bench top, with the other blocks as schematics. signoff's tables call such a
 mix "on the schematic". The plots, except the layout, are drawn by
 scripts/plot_datasheet.py from the CI run of `make test` on a clean clone of
-commit 0d43274 (extracted slice), and show the circuit before the side latch
-and the control drivers of the macro. Other figures name their runs. The CI
-run of `make test` on a clean clone of commit 4586f5e was stopped after
-108 minutes, before its last benches had run, and wrote no figures file
-for the plots (design review, section 2).
+commit bb063f5 (extracted slice, 26 December 2026), which gives most of the
+figures below. Other figures name their runs.
 
 ## 1 Ports
 
@@ -89,15 +86,15 @@ this kit the section sf pairs fast NMOS with slow PMOS, and fs the reverse.
 
 The read access, from the rising edge of CLK to Q crossing half the supply,
 is given in the table below (read bench, extracted slice, CI run of
-`make test` on a clean clone of commit 4586f5e). The limit is 5.0 ns.
+`make test` on a clean clone of commit bb063f5). The limit is 5.0 ns.
 
 | Corner  | Access (ns) |
 |---------|-------------|
-| tt      | 2.23 |
+| tt      | 2.25 |
 | ss_cold | 3.41 |
-| ff_hot  | 1.75 |
-| fs_cold | 2.76 |
-| sf_hot  | 2.70 |
+| ff_hot  | 1.82 |
+| fs_cold | 2.77 |
+| sf_hot  | 2.77 |
 
 The clock and input times below are those that the read bench applies and
 passes with at all five corners. They are tested values, not searched
@@ -127,8 +124,8 @@ cells storing 1, so the settling of the RVSS lines lies inside the 1.0 ns
 setup of RE and RA[0]. At that setup the lines are still moving when the
 precharge turns off, and a read of 0 loses margin (note on late side change
 margin in doc/notes). At ss_cold, fs_cold and sf_hot the least dv_read0 of
-section 4 comes from these cycles, and at ss_cold it is 77 mV against 130 mV
-in the bench's earlier cycles.
+section 4 comes from these cycles, and at ss_cold it is 76 mV against 130 mV
+in the bench's earlier cycles (note on late side change margin).
 
 ## 4 Read margins
 
@@ -136,44 +133,41 @@ The margin of a read is the difference between the read bitline and the
 reference bitline when SAE rises, the least over every bit and read of the
 bench. The specification asks for at least 60 mV. The five corners are given
 in the table below (read bench, extracted slice, CI run of `make test` on a
-clean clone of commit 4586f5e), where dv_read0 is the bitline above the
+clean clone of commit bb063f5), where dv_read0 is the bitline above the
 reference in a read of 0 and dv_read1 the reference above the bitline in a
 read of 1.
 
 | Corner  | dv_read0 (mV) | dv_read1 (mV) | Read errors |
 |---------|---------------|---------------|-------------|
-| tt      | 153 | 404 | 0 |
-| ss_cold | 76 | 393 | 0 |
-| ff_hot  | 172 | 269 | 0 |
-| fs_cold | 124 | 286 | 0 |
-| sf_hot  | 122 | 384 | 0 |
+| tt      | 152 | 522 | 0 |
+| ss_cold | 76 | 420 | 0 |
+| ff_hot  | 169 | 570 | 0 |
+| fs_cold | 123 | 345 | 0 |
+| sf_hot  | 117 | 539 | 0 |
 
 ![Read margins](figures/margins.png)
 
 The corner crossings outside CI, recorded in sacrbl corner crossings
 (section 2), are given in the table below (read bench, extracted slice,
-`make crossings` of 24 December 2026, on the read bench before its late-input
-cycles for every pin were added). wire_scale sets the lumped column and
-wordline loads against the transistors.
+`make crossings` of commit af77b6d, 26 December 2026). wire_scale sets the
+lumped column and wordline loads against the transistors.
 
 | Crossing           | Conditions                                       | dv_read0 (mV) | dv_read1 (mV) | Access (ns) |
 |--------------------|--------------------------------------------------|---------------|---------------|-------------|
-| ff_1v62_hot        | ff, 1.62 V, 85 C                                 | 139.7 | 102.7 | 2.501 |
-| ss_1v98_cold       | ss, 1.98 V, -40 C                                | 166.1 | 574.3 | 2.246 |
-| fs_1v62_hot        | fs, 1.62 V, 85 C                                 | 133.9 | 244.2 | 3.043 |
-| sf_1v62_cold       | sf, 1.62 V, -40 C                                | 133.9 | 518.7 | 3.185 |
-| tt_1v62            | tt, 1.62 V, 27 C                                 | 133.9 | 375.5 | 2.926 |
-| tt_1v98            | tt, 1.98 V, 27 C                                 | 169.2 | 515.3 | 1.997 |
-| ff_hot_heavy_wire  | ff, 1.98 V, 85 C, R and C low, wire_scale 1.15   | 166.2 | 232.4 | 1.84 |
-| ss_cold_light_wire | ss, 1.62 V, -40 C, R and C high, wire_scale 0.85 | 136.7 | 419.4 | 3.6 |
+| ff_1v62_hot        | ff, 1.62 V, 85 C                                 | 141.4 | 464.4 | 2.497 |
+| ff_1v62_cold       | ff, 1.62 V, -40 C, R and C low                   | 129.0 | 455.2 | 2.461 |
+| ss_1v98_cold       | ss, 1.98 V, -40 C                                | 164.8 | 513.9 | 2.121 |
+| fs_1v62_hot        | fs, 1.62 V, 85 C                                 | 128.3 | 298.7 | 2.92 |
+| sf_1v62_cold       | sf, 1.62 V, -40 C                                | 87.1 | 649.7 | 2.931 |
+| tt_1v62            | tt, 1.62 V, 27 C                                 | 118.9 | 473.4 | 2.795 |
+| tt_1v98            | tt, 1.98 V, 27 C                                 | 168.4 | 538.7 | 1.944 |
+| ff_hot_heavy_wire  | ff, 1.98 V, 85 C, R and C low, wire_scale 1.15   | 162.8 | 558.9 | 1.845 |
+| ss_cold_light_wire | ss, 1.62 V, -40 C, R and C high, wire_scale 0.85 | 77.58 | 482.2 | 3.462 |
 
-Every crossing read without error at its own supply. At 1.4 V, a stretch
-condition, the read bench gave 0 errors at tt, with dv_read0 68.6 mV,
-dv_read1 202.8 mV and access 4.05 ns (signoff sim at tt on commit
-1908905, whose circuit is the present one).
-Among the crossings, ff at 1.62 V and 85 C gives 2 errors at 1.4 V and
-ff_hot_heavy_wire gives 11, because the shortest read wordline is too short
-for the cell current at 1.4 V there.
+Every crossing read without error at its own supply and at 1.4 V, a stretch
+condition. At its own supply the read wordline peaked at 97.3% of VDD or
+more at every crossing (note on the read wordline cut short). At tt and 1.4 V the read bench gave 0 errors, with dv_read0
+68.1 mV, dv_read1 340.1 mV and access 4.09 ns (CI run of commit bb063f5).
 
 ## 5 Offset
 
@@ -183,10 +177,10 @@ below. The specification limits the sigma to 8 mV untrimmed.
 
 | Figure | Value | Run |
 |--------|-------|-----|
-| Offset sigma, 50 mismatch samples, tt | 4.61 mV | offset bench, extracted slice, CI run of `make test` on a clean clone of commit 4586f5e |
+| Offset sigma, 50 mismatch samples, tt | 4.61 mV | offset bench, extracted slice, CI run of `make test` on a clean clone of commit bb063f5 |
 | Offset sigma, 50 mismatch samples, tt | 4.61 mV | signoff run of signoff/slice.toml in the same CI run, extracted, SIGNOFF PASS |
-| Systematic offset, no mismatch, tt | -0.14 mV (project limit plus and minus 2 mV) | offset bench, extracted, signoff sim at tt on the present commit |
-| Systematic offset at the crossings | -0.24 to -0.05 mV | `make crossings`, seven of eight crossings |
+| Systematic offset, no mismatch, tt | -0.14 mV (project limit plus and minus 2 mV) | offset bench, extracted, same CI run |
+| Systematic offset at the crossings | -0.24 to -0.05 mV | `make crossings` of commit af77b6d, eight of nine crossings |
 | Read errors over 50 mismatch samples, ss_cold | 0 in every sample | slice read bench, same CI run |
 
 At ss, 1.62 V, -40 C with the wire loads 15% lighter the offset search ends
@@ -203,15 +197,15 @@ write, from one rising edge to the next, in the read bench. That bench reads
 8 bits, so its figure is an 8-bit read. The specification asks for at most
 4.0 pJ at tt, which is not met. The values are given in the table below
 (read bench, extracted slice, CI run of `make test` on a clean clone of
-commit 4586f5e).
+commit bb063f5).
 
 | Corner  | Read energy (pJ) |
 |---------|------------------|
-| tt      | 8.18 |
-| ss_cold | 7.33 |
-| ff_hot  | 10.55 |
-| fs_cold | 6.47 |
-| sf_hot  | 6.56 |
+| tt      | 8.37 |
+| ss_cold | 7.47 |
+| ff_hot  | 10.88 |
+| fs_cold | 6.61 |
+| sf_hot  | 6.76 |
 
 Each block group of the bench top is fed through its own 0.1 ohm meter, and
 the bench splits the cycle's energy by group from the drops across them. The
@@ -219,27 +213,28 @@ figure below shows the split at tt. The sense amplifiers, the control block
 and the RVSS switches take the largest shares, and together they take more
 than 4 pJ. The note on read energy records five attempts and a table of
 every switched node of the worst cycle, which puts the floor of this
-architecture at about 6.7 pJ. The best attempt, 7.91 pJ at tt, is not in the
-product.
+architecture at about 6.7 pJ before the replica wordline, which added about
+0.2 pJ. The best attempt, 7.91 pJ at tt on the circuit before the replica
+wordline, is not in the product.
 
 ![Energy split](figures/energy_split.png)
 
 ## 7 Leakage
 
 The standby current is that of the 16 by 16 bench top left idle after four
-writes, with the clock stopped low. It is a stretch row with a limit
-of 150 nA, which is not met. The whole figure is 6166 nA at ff_hot in the CI run of `make test` on a clean clone of commit 0d43274 (extracted slice), before the control drivers were sized to the macro's lines; it was not run again. Its split by block group is
-given in the table below, from a single run of the leakage bench at ff_hot
-on 24 December 2026 on the circuit before the last change to the shortest
-read wordline.
+writes, with the clock stopped low. It is a stretch row with a limit of
+150 nA, which is not met. Its split by block group is given in the table
+below (leakage bench at ff_hot, extracted slice, CI run of `make test` on a
+clean clone of commit bb063f5).
 
 | Group | Standby current at ff_hot (nA) |
 |-------|--------------------------------|
 | Write drivers | 2549 |
-| Control | 1318 |
-| Sense amplifiers | 1161 |
+| Control | 1828 |
+| Sense amplifiers | 1160 |
 | RVSS switches | 1053 |
-| Whole bench top | 6167 |
+| Other groups | 138 |
+| Whole bench top | 6729 |
 
 The regular-Vt PMOS devices of these groups leak about 16 nA per um at
 ff_hot.
@@ -285,29 +280,28 @@ reads the right column right after the left one. The whole macro netlist,
 `make macro-read` outside CI, and every run is kept in doc/macro_read.md. Its
 sequence writes and reads both words of rows 0, 1, 9, 17, 30 and 31, and
 changes RA[5] and WA[5] 1.0 ns before the edge in both directions. The
-results at ss_cold are given in the table below: the window from signoff sim
-of bench window on commit 1f53a7f, whose circuit is the present one, the
-whole macro from `make macro-read` of commit 91c400a, and the read bench from
-the CI run of commit 4586f5e.
+results at ss_cold are given in the table below: the whole macro from
+`make macro-read` of commit 449df57, whose circuit is the present one, and
+the window and the read bench from the CI run of commit bb063f5.
 
 | Figure | Whole macro, 16 bits | Window, 16 bits | 16 by 16 read bench, 8 bits |
 |--------|----------------------|-----------------|-----------------------------|
 | Read errors | 0 | 0 | 0 |
-| Read access (ns) | 3.96 | 3.991 | 3.41 |
-| SAE to Q (ns) | 1.96 | 1.971 | |
-| Side line settled before SAE (ns) | 1.49 | 1.48 | |
-| dv_read0 (mV) | 86.0 | 82.0 | 76 |
-| dv_read1 (mV) | 410 | 408.5 | 393 |
-| Energy of the worst read cycle (pJ) | 12.42 | | 7.33 |
+| Read access (ns) | 3.986 | 4.012 | 3.405 |
+| SAE to Q (ns) | 1.958 | 1.970 | |
+| Side line settled before SAE (ns) | 1.50 | 1.47 | |
+| dv_read0 (mV) | 85.6 | 82.2 | 76.4 |
+| dv_read1 (mV) | 441 | 446.2 | 420.4 |
+| Energy of the worst read cycle (pJ) | 12.57 | | 7.47 |
 
-The whole macro reads at ss_cold in 3.96 ns, within the 5.0 ns limit and the
+The whole macro reads at ss_cold in 3.99 ns, within the 5.0 ns limit and the
 4.0 ns target for the macro. SAE comes about 2.0 ns after CLK, since the
 control lines span 16 pairs, and the decision takes 1.96 ns from SAE to Q
 against an aim of 1.0 ns (note on the sense amplifier decision time). The
 side line is held by a latch in the control block that is open only while
-SAE and four stages after it are low, so a side change settles 1.49 ns
+SAE and four stages after it are low, so a side change settles 1.50 ns
 before SAE and never moves while a decision is held (note on the side line
-settling after SAE in the macro). The run took 30 minutes on one core and
+settling after SAE in the macro). The run took 24 minutes on one core and
 held 8.2 GB. It covers one corner without mismatch, and the slice is
 extracted with capacitance only. The other corners and sf, 1.62 V, -40 C
 were not run on the present design (signoff/pending).
@@ -315,20 +309,21 @@ were not run on the present design (signoff/pending).
 The model's parameters measured on the one-pair top with the macro's
 control-line loads (make macro-model, section 3 of doc/macro_read.md) give
 the model's timing for a simulation of the macro. They are given in the
-table below. At ss_cold the model's read of the macro sequence takes
-3.21 ns, 19% under the whole macro's 3.96 ns. The one-pair top with the
-macro's loads fires SAE at 1.70 ns, about 0.3 ns before the window's 1.98 to
-2.04 ns, which accounts for part of that gap. The binding comparison of the model stays on the plain one-pair
+table below (make macro-model of commit f5682a1). At
+ss_cold the model's read of the macro sequence takes 3.23 ns, 19% under the
+whole macro's 3.99 ns. The one-pair top with the macro's loads fires SAE at
+1.73 ns, about 0.3 ns before the window's 2.04 ns, which accounts for part
+of that gap. The binding comparison of the model stays on the plain one-pair
 top (section 11).
 
 | Parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot | sf, 1.62 V, -40 C |
 |-----------|----|---------|--------|---------|--------|-------------------|
-| I_CELL (uA) | 74.3 | 44.2 | 95.2 | 46.7 | 61.9 | 71.0 |
-| DV_REF (mV) | 190 | 160 | 225 | 160 | 180 | 167 |
-| T_WL (ns) | 0.62 | 0.93 | 0.54 | 0.73 | 0.77 | 0.83 |
-| T_SAE (ns) | 1.09 | 1.70 | 0.85 | 1.33 | 1.31 | 1.45 |
+| I_CELL (uA) | 76.6 | 45.4 | 109.7 | 48.1 | 66.3 | 75.2 |
+| DV_REF (mV) | 190 | 160 | 223 | 160 | 174 | 166 |
+| T_WL (ns) | 0.62 | 0.93 | 0.55 | 0.73 | 0.77 | 0.83 |
+| T_SAE (ns) | 1.13 | 1.73 | 0.94 | 1.36 | 1.38 | 1.51 |
 | T_Q_RISE (ns) | 0.91 | 1.40 | 0.69 | 1.15 | 1.11 | 1.14 |
-| Model access, macro sequence (ns) | 2.11 | 3.21 | 1.68 | 2.60 | 2.56 | 2.71 |
+| Model access, macro sequence (ns) | 2.14 | 3.23 | 1.72 | 2.62 | 2.63 | 2.76 |
 
 ## 11 Behavioural model and self-test logic
 
@@ -342,17 +337,17 @@ an output delay. The model bench measures every parameter on transistors at
 the corner it runs at (extracted slice) and compares the model with a short
 transistor read of the same cycles. Its figures are given in the table
 below (model bench, CI run of `make test` on a clean clone of commit
-4586f5e).
+bb063f5).
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |--------|----|---------|--------|---------|--------|
-| I_CELL (uA) | 72.6 | 42.7 | 92.9 | 45.1 | 60.9 |
+| I_CELL (uA) | 76.7 | 45.4 | 109.6 | 48.0 | 66.4 |
 | C_RBL (fF) | 33.4 | 34.1 | 32.8 | 34.4 | 33.0 |
-| DV_REF (mV) | 194 | 162 | 230 | 162 | 188 |
-| T_SAE (ns) | 0.87 | 1.34 | 0.67 | 1.06 | 1.04 |
-| SIGMA_OS, 8 samples (mV) | 4.7 | 3.6 | 6.3 | 3.6 | 5.0 |
-| Access error against transistors (%) | 4.2 | 3.6 | 1.7 | 6.4 | 4.8 |
-| dv error against transistors (%) | 11.1 | 4.5 | 11.8 | 3.4 | 4.2 |
+| DV_REF (mV) | 192 | 162 | 223 | 161 | 176 |
+| T_SAE (ns) | 0.92 | 1.41 | 0.77 | 1.11 | 1.12 |
+| SIGMA_OS, 8 samples (mV) | 4.7 | 3.6 | 6.5 | 3.6 | 5.4 |
+| Access error against transistors (%) | 3.3 | 4.2 | 3.3 | 3.9 | 4.1 |
+| dv error against transistors (%) | 6.7 | 6.9 | 8.2 | 4.6 | 4.2 |
 | March C- errors on the model, 64 words | 0 | 0 | 0 | 0 | 0 |
 
 The specification holds the model's access within 15% of the transistors'

@@ -676,3 +676,16 @@ Attempt 4 was run on the read bench at tt only. Attempt 5 was run at all
 five corners. The energy bench (section 8) was not run on either attempt,
 so the node table in doc/read_energy_table.md still describes the present
 circuit.
+
+## 12 The replica wordline
+
+The copy of the decoder's path that holds the read wordline until it is
+up (note on the read wordline cut short) raised the read bench's figure at
+tt from 8.18 to 8.37 pJ (CI runs of commits 4586f5e and bb063f5). Against
+the meters of the node table's run, the control group, which feeds the SAE
+delay, rose from 2.36 to 2.52 pJ and the precharge from 0.28 to 0.31 pJ,
+since a read-1 bitline now swings further before SAE (dv_read1 522 mV at
+tt against 404 mV). The
+energy bench was not run on the new circuit, so the node table still
+describes the circuit before it, and the floor of section 11 rises by
+about the same 0.2 pJ.
