@@ -579,6 +579,12 @@ section 2, which was stopped before its end, unless another run is named.
      - A copy of the decoder's path holds WLOFF (note on the read wordline
        cut short).
      - crossings ff_1v62_cold and ff_1v62_hot.
+   * - 34
+     - RE and RA[0] at 1.0 ns setup misread 0 after a side change at ss_cold
+       with the outside rows' RBL-to-RVSS coupling.
+     - serious
+     - The datasheet gives them 8.5 ns.
+     - Datasheet section 3.
 
 Of the three moderate findings, the RVSS share at a side change was not
 built, because the energy table gives it about 0.35 pJ of the worst cycle

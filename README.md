@@ -46,7 +46,9 @@ come from the CI run of `make test` on a clean clone of commit bb063f5
 (.ci/run with an empty HOME, 26 December 2026, 75 minutes on eight cores).
 The read bench changes every input pin but RA[5] 1.0 ns before the edge
 that captures it, which sets the least dv_read0 at ss_cold, fs_cold and
-sf_hot (note on late side change margin).
+sf_hot (note on late side change margin); these late-cycle margins hold
+with the RBL-to-RVSS coupling of the rows outside the tile lumped to
+ground, as the read bench has it.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|

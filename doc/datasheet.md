@@ -107,8 +107,12 @@ reach the pins through the same kit buffer (sky130_fd_sc_hd__buf_2).
 |-----------|-------------------|------|
 | CLK high time | 5.0 | CLK |
 | CLK low time | 5.0 | CLK |
-| Setup, rising and falling inputs | 1.0 | RE, WE, RA[4:0], WA[5:0], D[7:0] in the read bench; RA[5] and D[15:8] in the macro read of section 10 |
+| Setup, rising and falling inputs | 1.0 ns for WE, RA[5:1], WA[5:0] and D; RE and RA[0] are tested with 8.5 ns (changing 1.5 ns after the previous rising edge, the read bench's early cycles) | WE, RA[4:1], WA[5:0], D[7:0] in the read bench; RA[5] and D[15:8] in the macro read of section 10 |
 | Hold | 1.5 | every input, in the early cycles of the read bench or the macro read |
+
+At 1.0 ns of setup on RE or RA[0], a read of 0 right after a side change
+fails at ss_cold once the rows outside the tile carry their cells'
+RBL-to-RVSS coupling, which the read bench lumps to ground.
 
 In the read bench every input pin but RA[5] changes 1.0 ns before the edge
 in both directions, and a read shows a late pin that was captured wrong: row
@@ -125,7 +129,9 @@ setup of RE and RA[0]. At that setup the lines are still moving when the
 precharge turns off, and a read of 0 loses margin (note on late side change
 margin in doc/notes). At ss_cold, fs_cold and sf_hot the least dv_read0 of
 section 4 comes from these cycles, and at ss_cold it is 76 mV against 130 mV
-in the bench's earlier cycles (note on late side change margin).
+in the bench's earlier cycles (note on late side change margin). These
+late-cycle margins hold with the RBL-to-RVSS coupling of the rows outside
+the tile lumped to ground, as the read bench has it.
 
 ## 4 Read margins
 

@@ -21,6 +21,9 @@ the precharge still holds both bitlines.
 
 The margin stays above the specification's 60 mV at every corner (ss_cold
 77 mV, fs_cold 119 mV, sf_hot 125 mV, tt 152 mV, ff_hot 172 mV, read bench
-in the CI run of commit 0d43274), so no circuit was changed. The datasheet gives 1.0 ns as the tested setup of RE
-and RA[0] with these margins. A longer setup, or a precharge held until the
-RVSS lines have settled, would return the margin.
+in the CI run of commit 0d43274), so no circuit was changed. That margin
+holds with the column wire of the rows outside the tile lumped to ground;
+with their RBL-to-RVSS coupling in place, a read of 0 after a side change
+at 1.0 ns of setup fails at ss_cold. The datasheet therefore gives RE and
+RA[0] the 8.5 ns setup of the bench's early cycles. A longer setup, or a
+precharge held until the RVSS lines have settled, would return the margin.
